@@ -1,0 +1,109 @@
+"""Post-processing of the top bench, on synthetic records with known answers."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from fujim import top_post
+from fujim.rawfile import RawError, read_raw, write_raw
+from tests.synth_top import VDD, build
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def fig(rows):
+    return dict(rows)
+
+
+def test_crossings_rising_and_falling_known_times():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert np.allclose(top_post.crossings(t, v, 0.25, True), [0.25, 2.25])
+    assert np.allclose(top_post.crossings(t, v, 0.25, False), [1.75])
+
+
+def test_effective_offset_picks_the_smallest_in_both_directions():
+    a = np.array([0.60, 0.652, 0.655, 0.70])
+    tap = np.full(4, 0.65)
+    off, miss = top_post.effective_offset(a, tap, 2, above=True)     # 0.655 and 0.70 above
+    assert miss == 0 and 0.002 <= off < 0.0055
+    off, miss = top_post.effective_offset(a, tap, 4, above=True)     # all four: offset below -0.05 needed
+    assert miss != 0
+    b = np.array([0.30, 0.348, 0.36])
+    off, miss = top_post.effective_offset(b, np.full(3, 0.35), 1, above=False)
+    assert miss == 0 and -0.0025 < off <= 0.0
+    off, miss = top_post.effective_offset(b, np.full(3, 0.35), 2, above=False)
+    assert miss == 0 and 0.0 < off <= 0.01
+
+
+def test_known_triangle_and_ramp():
+    rec, tl, counts = build()
+    f = fig(top_post.figures(rec, VDD, tl))
+    assert f["function_ok"] == 1
+    assert f["n1_self"] == counts[0][0] and f["n2_self"] == counts[0][1]
+    assert 45 <= f["n1_self"] <= 57 and 45 <= f["n2_self"] <= 57
+    assert f["tri_va_v"] == pytest.approx(0.25, abs=1e-3)
+    assert f["tri_vx_v"] == pytest.approx(0.50, abs=1e-3)
+    assert abs(f["step_mv"]) < 0.6
+    assert f["va_self_v"] == pytest.approx(0.25, rel=0.02)
+    assert f["vx_ramp_v"] == pytest.approx(0.46, abs=0.01)        # off-centre: a swap would show
+    assert 0 < f["va_err_pct"] < 2.0                               # quantization alone
+    assert f["va_err_pct"] >= abs(f["va_err_self_pct"])
+    assert f["vx_err_mv"] < 10
+
+
+def test_corner_step_sign_and_size():
+    rec, tl, _ = build(step=0.005)
+    f = fig(top_post.figures(rec, VDD, tl))
+    assert f["step_mv"] == pytest.approx(5.0, abs=0.7)
+    # an outward step makes the bus extremes larger than the window counts see
+    assert f["va_err_self_pct"] < 0
+
+
+def test_swapped_counts_show_in_vx():
+    rec, tl, _ = build(swap_counts=True)
+    f = fig(top_post.figures(rec, VDD, tl))
+    assert f["vx_err_mv"] > 40                                    # the ramp's VX mirrors about 0.5 V
+    assert f["function_ok"] == 0                                  # and go falls with the self-test limits
+
+
+def test_go_that_ignores_limits_fails_the_function():
+    rec, tl, _ = build(go_stuck=True)
+    f = fig(top_post.figures(rec, VDD, tl))
+    assert f["function_ok"] == 0 and f["chk_nogo"] == 0
+
+
+def test_missing_second_run_fails():
+    rec, tl, _ = build(drop_second_done=True)
+    with pytest.raises(top_post.PostError):
+        top_post.figures(rec, VDD, tl)
+
+
+def test_missing_vector_fails():
+    rec, tl, _ = build()
+    del rec["v(xafe.xcore.vrp)"]
+    with pytest.raises(top_post.PostError):
+        top_post.figures(rec, VDD, tl)
+
+
+def test_raw_round_trip_and_truncation(tmp_path):
+    p = tmp_path / "x.raw"
+    write_raw(str(p), {"time": np.arange(5.0), "v(a)": np.arange(5.0) * 2})
+    r = read_raw(str(p))
+    assert np.allclose(r["v(a)"], [0, 2, 4, 6, 8])
+    data = p.read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-9])
+    with pytest.raises(RawError):
+        read_raw(str(tmp_path / "cut.raw"))
+    (tmp_path / "garbled.raw").write_bytes(b"Title: x\nNo. Points: zz\n")
+    with pytest.raises(RawError):
+        read_raw(str(tmp_path / "garbled.raw"))
+
+
+def test_command_line_fails_without_record(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    r = subprocess.run([sys.executable, "-m", "fujim.top_post"], capture_output=True, text=True, cwd=ROOT, env=env)
+    assert r.returncode != 0
+    assert "function_ok = 0" in r.stdout
