@@ -3,7 +3,7 @@ FUJIM: cases from the second review of the plan
 
 The second review read the plan and the specification; it simulated nothing. Each case below
 is stated briefly in the project's own words, with what the project does about it. The
-project's review table (FUJIM design-review table, docs/review.md) lists the first review's
+project's review table (FUJIM design-review table) lists the first review's
 findings R1 to R12.
 
 1. Triangle corner step over temperature (bias not constant-gm)
@@ -28,8 +28,10 @@ every phase as va_err_pct and vx_err_mv. Tested on synthetic records (tests/test
 ------------------------------------------------------
 The decision-time row is held on the extracted netlist, and only fujim_core is drawn. The
 cmp_tdec bench therefore instantiates fujim_core, with both outputs loaded by the sequencer's
-input cell, so that the core's layout entry reaches it. Until the core is drawn and extracted
-the row stands on the pending list (fujim:spec:cmp_decision).
+input cell, so that the core's layout entry reaches it. The row is met on the schematic core
+(4.82 ns at worst, ss_cold), and sign-off refuses a pending row under which nothing fails, so
+the open item stands under the pending part `layout`, whose reason names this row, until the
+core is drawn and extracted.
 
 4. The model-match figure leaves out the comparators
 ----------------------------------------------------

@@ -1,0 +1,138 @@
+buf_ac: bus buffer loop gain into 10 pF through the bus switch
+* fujim_buf + fujim_tgate (leaf cell, supplied by signoff) + 10 pF on atb; input through
+* fujim_mux (sel = 0, the triangle path) from a 0.5 V source with 1 kohm (the ramp's source
+* impedance; the triangle's OTA output is lower) on each mux input; 10 uA bench sink on ib.
+* Loop broken at DC only: 1 MH from the bus to the buffer's fb, AC injected into fb through
+* 1 F; loop gain = -v(atb)/v(fbi), at 0.5 V in (ugb_mhz, pm_deg), then 0.2 V (_lo) and
+* 0.8 V (_hi). tail_headroom_v = vdd - v(tail) at 0.8 V in. follow_err_mv = largest
+* |v(atb) - v(y)| over a dc sweep of 0.2-0.8 V in. For the transient the break is altered
+* to a short: idd_ua = mean supply current at 0.5 V in (bench sink included), slew_vus =
+* the slower of the 35-65% slopes of the bus on 0.25 <-> 0.75 V input steps (1 ns edges).
+* A figure is printed only when its measure succeeded.
+vdd vdd 0 {vdd}
+.include ip/fujim_mux.spice
+.include ip/fujim_buf.spice
+
+* sequencer outputs as real sources through 1 kohm into kit standard cells
+vdrv drv_s 0 {vdd}
+rdrv drv_s drv_en 1k
+xen drv_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xenb drv_en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_2
+vsel sel_s 0 0
+rsel sel_s sel_in 1k
+xsel sel_in 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
+
+* sources: input (dc 0.5 V for the AC runs; steps 0.25 <-> 0.75 V with 1 ns edges for slew)
+vin vin_s 0 dc 0.5 pwl(0 0.5 100n 0.5 101n 0.25 300n 0.25 301n 0.75 500n 0.75 501n 0.25)
+rin vin_s tri 1k
+vramp ramp_s 0 0.5
+rramp ramp_s ramp 1k
+
+xmux vdd 0 tri ramp sel y fujim_mux
+xbuf vdd 0 y bout fbi ib fujim_buf
+xsw bout atb en enb vdd 0 fujim_tgate
+cbus atb 0 10p
+* bench stand-in for fujim_bias: 10 uA sunk out of ib
+iib ib 0 10u
+
+* loop break
+lbrk atb fbi 1e6
+cinj inj fbi 1
+vinj inj 0 dc 0 ac 1
+
+.control
+save vdd atb fbi y v(xbuf.tail) i(vdd)
+set wr_singlescale
+* ---- loop gain at 0.5 V in
+ac dec 40 1k 2g
+let lg = -v(atb)/v(fbi)
+let lgdb = db(lg)
+let lgph = 180/pi*cph(lg)
+let ugb = -1
+let phu = 999
+meas ac ugb when lgdb=0 fall=1
+meas ac phu find lgph at=ugb
+let gdc = lgdb[0]
+if ugb > 0 and phu < 0 and phu > -180 and gdc > 20
+  let ugb_mhz = ugb/1e6
+  let pm_deg = 180 + phu
+  echo "ugb_mhz = $&ugb_mhz"
+  echo "pm_deg = $&pm_deg"
+  echo "dc_loop_gain_db = $&gdc"
+end
+* ---- loop gain at 0.2 V and 0.8 V in
+alter vin dc=0.2
+ac dec 40 1k 2g
+let lg = -v(atb)/v(fbi)
+let lgdb = db(lg)
+let lgph = 180/pi*cph(lg)
+let ugb = -1
+let phu = 999
+meas ac ugb when lgdb=0 fall=1
+meas ac phu find lgph at=ugb
+let gdc = lgdb[0]
+if ugb > 0 and phu < 0 and phu > -180 and gdc > 20
+  let ugb_lo_mhz = ugb/1e6
+  let pm_lo_deg = 180 + phu
+  echo "ugb_lo_mhz = $&ugb_lo_mhz"
+  echo "pm_lo_deg = $&pm_lo_deg"
+end
+alter vin dc=0.8
+ac dec 40 1k 2g
+let lg = -v(atb)/v(fbi)
+let lgdb = db(lg)
+let lgph = 180/pi*cph(lg)
+let ugb = -1
+let phu = 999
+meas ac ugb when lgdb=0 fall=1
+meas ac phu find lgph at=ugb
+let gdc = lgdb[0]
+if ugb > 0 and phu < 0 and phu > -180 and gdc > 20
+  let ugb_hi_mhz = ugb/1e6
+  let pm_hi_deg = 180 + phu
+  echo "ugb_hi_mhz = $&ugb_hi_mhz"
+  echo "pm_hi_deg = $&pm_hi_deg"
+end
+* ---- tail headroom at 0.8 V in (vdd minus the pair's common source)
+let tail_headroom_v = -1
+op
+let tail_headroom_v = v(vdd) - v(xbuf.tail)
+if tail_headroom_v > 0
+  echo "tail_headroom_v = $&tail_headroom_v"
+end
+* ---- following 0.2-0.8 V (loop closed at DC through the break)
+alter vin dc=0.5
+let follow_err_mv = -1
+dc vin 0.2 0.8 0.01
+let ferr = abs(v(atb) - v(y))
+let follow_err_mv = 1000*vecmax(ferr)
+if follow_err_mv >= 0
+  echo "follow_err_mv = $&follow_err_mv"
+end
+* ---- transient with the loop closed: supply current, then slew on 0.5 V steps
+alter lbrk = 1e-12
+alter cinj = 1e-18
+tran 0.1n 700n
+let idd = 1
+meas tran idd avg i(vdd) from=40n to=95n
+let tr = -1
+let tf = -1
+meas tran tr trig v(atb) val=0.35 rise=1 td=290n targ v(atb) val=0.65 rise=1 td=290n
+meas tran tf trig v(atb) val=0.65 fall=1 td=490n targ v(atb) val=0.35 fall=1 td=490n
+if idd < 0
+  let idd_ua = -1e6*idd
+  echo "idd_ua = $&idd_ua"
+end
+if tr > 0 and tf > 0
+  let sr = 0.3/tr/1e6
+  let sf = 0.3/tf/1e6
+  let slew_vus = sr
+  if sf < sr
+    let slew_vus = sf
+  end
+  echo "slew_vus = $&slew_vus"
+  echo "slew_rise_vus = $&sr"
+  echo "slew_fall_vus = $&sf"
+end
+.endc
+.end

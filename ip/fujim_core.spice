@@ -1,0 +1,13 @@
+* fujim_core: the comparator core, ladder and the two window comparators.
+* hi = 1 when atb > vrp (0.65 V); lo = 1 when atb < vrn (0.35 V); vcm is the 0.5 V tap.
+* ib_hi, ib_lo: each preamplifier's 10 uA bias (sunk by the bias generator).
+.include fujim_ladder.spice
+.include fujim_cmp.spice
+.subckt fujim_core vdd vss vref clk atb ib_hi ib_lo hi lo vcm
+XLAD vref vss vrp vcm vrn fujim_ladder
+XCHI vdd vss clk atb vrp ib_hi hi fujim_cmp
+XCLO vdd vss clk vrn atb ib_lo lo fujim_cmp
+* estimated wire load on the tap nets between ladder and comparators
+Cw_vrp vrp vss 10f
+Cw_vrn vrn vss 10f
+.ends fujim_core

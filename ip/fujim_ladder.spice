@@ -1,0 +1,72 @@
+* fujim_ladder: reference ladder for the comparator window.
+* 24 equal res_high_po units of 5 kohm between vref and vss: 10 uA from vref = 1.2 V,
+* 50 mV a unit. Taps counted from the bottom: unit 7 -> vrn 0.35 V, unit 10 -> vcm 0.50 V,
+* unit 13 -> vrp 0.65 V. Equal units make each tap a ratio, so the res corners and the
+* temperature coefficient cancel; the one contact head per unit is equal in every unit too.
+* One dummy unit at each end of the row (both terminals on the end net) keeps the etch of
+* the end units like that of the inner ones.
+* Tap capacitors: vrp and vrn see about 30 kohm; 12.8 pF nominal (>= 10 pF at cap low)
+* holds the kickback glitch per clock under 0.2 mV; vcm gets 2.6 pF (it also feeds the bias
+* generator and the triangle's + input).
+.subckt fujim_ladder vref vss vrp vcm vrn
+* unit: w = 1 um, l = 14.2 um: 325 ohm/sq * (14.2 + 0.247) + 299 ohm head = 5.0 kohm
+XR1  vss n1  vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR2  n1  n2  vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR3  n2  n3  vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR4  n3  n4  vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR5  n4  n5  vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR6  n5  n6  vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR7  n6  vrn vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR8  vrn n8  vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR9  n8  n9  vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR10 n9  vcm vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR11 vcm n11 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR12 n11 n12 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR13 n12 vrp vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR14 vrp n14 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR15 n14 n15 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR16 n15 n16 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR17 n16 n17 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR18 n17 n18 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR19 n18 n19 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR20 n19 n20 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR21 n20 n21 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR22 n21 n22 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR23 n22 n23 vss sky130_fd_pr__res_high_po w=1 l=14.2
+XR24 n23 vref vss sky130_fd_pr__res_high_po w=1 l=14.2
+* end dummies: same unit, both terminals on the end net, carry no current
+XRD1 vss  vss  vss sky130_fd_pr__res_high_po w=1 l=14.2
+XRD2 vref vref vss sky130_fd_pr__res_high_po w=1 l=14.2
+* tap capacitors: 4 x 40 um x 40 um = 12.8 pF on each window tap (>= 10 pF at cap low, -11.5 %)
+XCP1 vrp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCP2 vrp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCP3 vrp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCP4 vrp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCN1 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCN2 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCN3 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCN4 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+* vcm: 36 um x 36 um = 2.6 pF (>= 2 pF at cap low)
+XCM1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
+* estimated wire load on the internal unit-to-unit nets
+Cw_n1  n1  vss 2f
+Cw_n2  n2  vss 2f
+Cw_n3  n3  vss 2f
+Cw_n4  n4  vss 2f
+Cw_n5  n5  vss 2f
+Cw_n6  n6  vss 2f
+Cw_n8  n8  vss 2f
+Cw_n9  n9  vss 2f
+Cw_n11 n11 vss 2f
+Cw_n12 n12 vss 2f
+Cw_n14 n14 vss 2f
+Cw_n15 n15 vss 2f
+Cw_n16 n16 vss 2f
+Cw_n17 n17 vss 2f
+Cw_n18 n18 vss 2f
+Cw_n19 n19 vss 2f
+Cw_n20 n20 vss 2f
+Cw_n21 n21 vss 2f
+Cw_n22 n22 vss 2f
+Cw_n23 n23 vss 2f
+.ends fujim_ladder

@@ -3,8 +3,7 @@
 Each finding of the plan's design review (FUJIM design review of the plan, serious findings R1
 to R12 and the minor findings) with the test or run of this project that covers it, or its
 pending entry. Bench figures come from `signoff run signoff/fujim.toml` (schematic netlists);
-the second review's cases are in "FUJIM: cases from the second review of the plan"
-(doc/design_review.rst).
+the second review's cases are in "FUJIM: cases from the second review of the plan".
 
 | finding | what the project does | covered by |
 |---|---|---|
@@ -19,7 +18,7 @@ the second review's cases are in "FUJIM: cases from the second review of the pla
 | R9 typical VA budget over 2 % | budget carries quantization at its worst case; Rz nulls step and rounding | tests/test_budget.py reproduces 1.05 %, 1.31 % (0.1 mV steps over ±2 %) and 1.54 %, and 0.69·slope·τ |
 | R10 buffer headroom at ss_cold | pfet_01v8_lvt pair in its own n-well tied to its source, folded first stage | buf_ac prints `tail_headroom_v` at 0.8 V in and `follow_err_mv` over 0.2-0.8 V at every corner |
 | R11 mismatch areas | preamp pairs sized for σ ≤ 2 mV, StrongARM pairs of pfet_01v8, ≥ 10 pF MIM on vrp and vrn | cmp_thr over 12 fixed-seed samples at every corner; cmp_thr prints the tap glitch per clock |
-| R12 simulation and CI time | run table of the plan; circuit faults aimed at short benches | the time of one top run at ss_hot and of the whole CI run are recorded in docs/runs.md |
+| R12 simulation and CI time | run table of the plan; circuit faults aimed at short benches | the time of one top run at ss_hot and of the whole CI run are in "FUJIM run record" |
 | minor: bias follower headroom at ss_cold | pfet pass devices in the bias loops | bias_start at every corner |
 | minor: swapped N1/N2 hidden by centred stimuli | the ramp is off-centre (VX 0.46 V); the estimator's tests run the VX = 0.2 V case in both orders | tests/test_estimator.py; top bench `vx_ramp_v` |
 | minor: buffer at PM 60° needs more current | 850 µA budget, Rz takes the rounding | buf_ac `idd_ua`, top bench `idd_ma` |

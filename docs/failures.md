@@ -1,0 +1,102 @@
+# FUJIM design failures
+
+Each design failure met while building the first cut, with its cause and its fix. Figures
+named here come from schematic runs of the named bench (`signoff sim signoff/fujim.toml BENCH
+--corner C`) or from scratch decks where said.
+
+## Comparator core (ladder, preamplifier, StrongARM, latch)
+
+1. **No headroom with a pfet_01v8 preamp pair.** |Vgs| of 1.17 V at ss_cold put the pair's
+   source above vdd at 0.65 V in. Fix: pfet_01v8_lvt pair, 75 um^2 a device.
+2. **Preamp gain only about 5.** The pair's output resistance at L = 0.5 um (gds 21 uS) set the
+   gain. Fix: L = 0.75 um and cascodes.
+3. **Tap glitch of 0.34 mV a clock** (target 0.2 mV): the StrongARM's clock edges kicked the
+   preamp outputs, and the pair's Cgd carried it to the taps. Fix: cascodes with their gates
+   on vss; cmp_thr now prints 0.002-0.094 mV.
+4. **cmp_lo's pair at the edge of saturation at ff_hot** (0.35 V in, about 75 mV Vsd). Fix: the
+   pair's body on vdd instead of its source (Vsd at least 0.21 V; the tail keeps 0.28 V at
+   ss_cold).
+5. **Trip points moved by about 1 mV with the time step** at the kit's default tolerances.
+   Fix: `.options reltol=1e-4` in cmp_thr and cmp_tdec and a 5 ns step limit in cmp_thr; the
+   DC trip, the ramp and the step results then agree within 0.1 mV.
+6. **cmp_tdec bench faults.** The search transients ran into the step part of the source (a
+   parameter now holds atb at the trial value); `>` in a `let` is output redirection in
+   ngspice (now `gt`, `lt`, `and`); vectors made by `let` vanish at the next plot (the search
+   state lives in the const plot); the vrn tap was still recovering from a 0.3 V jump of atb
+   when the lo steps ran, so lo never moved at ss_hot and ff_hot (each comparator now has its
+   own step transient).
+
+## Bus driver (buffer, bus switch, source multiplexer)
+
+7. **A pfet pair on an nfet mirror load could not follow low inputs when hot**: 51 mV error
+   at 0.2 V at ff_hot, the pair in triode, since the lvt pfet's |Vgs| falls under 0.1 V there
+   while the load sits at 0.5 V. Fix: fold the pair into nfet sinks (drains at 0.17-0.23 V);
+   gain rose from 44 to 75 dB.
+8. **Tail headroom of 0.15 V at ss_cold** when the pair was shrunk for the failure above. Fix:
+   the folded stage removed the trade: a wide pair near weak inversion keeps 0.37 V.
+9. **Falling slew stuck near 27-31 V/us**: the tail node discharges only with the difference
+   of the sinks and the tail. Fix: pair W 160 -> 80 um and sinks raised to about 65 uA each.
+10. **Fold nodes at 0.135 V at tt, sinks near triode.** Fix: cascode-bias diode at W/L 2/1,
+    lifting the fold nodes about 60 mV.
+11. **Phase margin 55.6 deg at ff_hot under mismatch** with the nulling resistor at l = 10 um.
+    Fix: l = 11 um gives 57.9 deg nominal and 56.8 deg at worst over 12 samples.
+
+## Sequencer and top bench
+
+12. **The sequencer saw none of its inputs through d_cosim.** Icarus's co-simulation shim keeps
+    each port's value in one 32-bit word, so a 43-bit input vector lost its top bits (clk and
+    rst_n among them) and every output stayed at its power-up value. Fix: the wrapper's inputs
+    are three vectors of at most 32 bits (ctl, lim1, lim2) in declaration order, fed from one
+    node list on the instance; the bit order (most significant first) was checked with a
+    counter in a scratch deck.
+13. **The ramp source had a plateau and an instant fall.** ngspice's PULSE with a zero pulse
+    width gave the wrong waveform (0.69 V held, then a step to 0.24 V), so the ramp run counted
+    38 samples above VR+ for 22 expected. Fix: pw = 1 ps, rise shortened by 1 ps.
+14. **`tran 0.5n {t_stop}` inside .control** is not evaluated. Fix: `.csparam` makes the
+    stimulus times visible to the control block.
+15. **idd printed with the wrong sign**: the current of the supply ammeter is positive into
+    the macro. Fix in the deck.
+
+## Bias generator and triangle generator
+
+16. **Triangle corner step far too large in the first cut**: the OTA's branches carried 5 uA,
+    less than Io, and the pull sink (W/L 2) sat in triode. Fix: 10 uA branches and a W/L 8
+    sink.
+17. **The switched-capacitor loop took more than 10 us to start at tt**: its long OTA pair
+    could not carry the tail current. Fix: a shorter stacked pair, and the gate capacitor
+    returned to the vcm/R pass gate; bias_start gives 4.4 us at tt.
+18. **Transients stalled with 1 GH loop-break inductors.** Fix: a low-pass plus controlled
+    source in bias_loop, and `alter` of the inductor to 1 uH before the transient in tri_loop.
+19. **ngspice control-language traps**: `<` and `>` redirect output, and there is no `sgn` or
+    `sum`. Fix: `lt`, `gt`, `ge`, `mean` and `x/abs(x)`.
+20. **The midpoint servo did not regulate** (VX 0.34-0.56 V in tri_loop; in the top bench the
+    triangle drifted from 0.05 to 0.8 V). Cause: the servo device's range (W/L 8/1 on
+    50 kohm, fixed pull 1.7 Io) left the integral path railed, and its 20 pF integrator could
+    move only 2 mV/us in slow mode. Fix: fixed pull 1.9 Io (measured 1.85 Io), servo device
+    W/L 4/1 on 200 kohm (0-5 uA), integrator capacitor returned to vdd so that vsd starts with
+    the servo device off, integral tail stack of two. A scratch run of the triangle alone
+    (ideal bias currents, tt) then acquired VX within 10 us of power-up.
+21. **A 90 mV midpoint step when fast acquisition ended**: switching off the fast
+    transconductors removed their systematic offset current (drain voltages of the pair and
+    mirror differ by 0.2-0.3 V), and the slow integral took about 25 us to recover. Fix: those
+    transconductors stay on; `fast` now only bypasses four fifths of the ripple filter, which
+    moved VX by less than 3 mV in the same scratch run. tri_loop then gave a servo phase
+    margin of 53 deg at 55 kHz at tt.
+22. **A 100 mV spike on the triangle at each tclk edge, passed to the bus.** Seen in the top
+    bench at tt (step_mv 90 at the bus, VA error 35 % against the bus extremes) and reproduced
+    in a scratch deck with the source multiplexer and the buffer as the triangle's load (140 mV
+    with ringing at 100-200 MHz; 78 mV behind the multiplexer with a plain 0.3 pF). Tried
+    first, without effect or worse: a capacitor across Rz (step 49 mV), Rz from 12 to 34 um,
+    0.2 pF on the steering gates (the servo then ran out of range), the OTA at three times its
+    current (32 mV, ringing). Cause: the follower driving the 10 pF bus presents a negative
+    input resistance at high frequency, and behind the multiplexer's 0.5 kohm it made the
+    integrator's OTA ring at each current reversal. Fix: 1 pF MIM on the buffer's input in
+    fujim_afe; the scratch deck then gave a corner step of -0.1 mV at the bus, and the top
+    bench at tt step_mv -0.2 mV, VA error 13.5 % (from 35 %), VX error 6.8 mV.
+23. **Open: the triangle's midpoint wanders by about +-38 mV with a period near 14 us in the
+    top bench at tt**, so the bus extremes over the 256 samples exceed each period's own (VA
+    of each period about 0.245 V, truth 0.283 V): VA error 13.5 %. With ideal bias currents
+    (scratch deck, triangle, multiplexer and buffer) the midpoint held within 3 mV, so the
+    wander comes through the bias generator's outputs (Io or the OTA's current) or vcm; not
+    traced yet. The same servo does not regulate in tri_loop at ss_cold and ss_hot, and the
+    bias start-up takes 21.8 us at ss_cold.
