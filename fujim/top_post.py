@@ -7,8 +7,10 @@ Reads top.raw from $SIGNOFF_DIR (the deck's run folder) and prints "name = value
                recomputed from the recorded bus at the sampling instants shifted by every
                phase in that step, through the effective trip levels of that run
   vx_err_mv    the same for VX, in mV
-  function_ok  1 when both runs end in done with go, the sources were selected right, err
-               stayed low, and go followed the narrowed N1 limit and fell (NoGo)
+  function_ok  1 when both runs end in done with go, both runs' counts give estimates, the
+               sources were selected right, err stayed low, and go followed the narrowed N1
+               limit and fell (NoGo); counts that give no estimate (an edge not crossed) are a
+               measured failure: function_ok = 0, and va_err_pct and vx_err_mv are not printed
   tri_va_v, tri_vx_v, step_mv   the triangle's amplitude, midpoint and corner step at the bus
 
 Truth is (max - min)/2 and (max + min)/2 of v(atb) over the counting window.  The effective
@@ -114,10 +116,13 @@ def run_figures(raw, t_done, m, vdd):
     tap_p = float(np.mean(np.interp(ts, t, vrp)))
     tap_n = float(np.mean(np.interp(ts, t, vrn)))
     out = dict(n1=n1, n2=n2, va_true=va_t, vx_true=vx_t, vrp=tap_p, vrn=tap_n)
+    out.update(t0=ts[0], t1=ts[-1])
     try:
         va, vx = estimate(N_SAMPLES, n1, n2, tap_p, tap_n)
     except CountError as exc:
-        raise PostError("counts %d, %d give no estimate: %s" % (n1, n2, exc)) from None
+        # a measured failure of the function: the counts are read, but give no VA or VX
+        out["no_estimate"] = "counts %d, %d give no estimate: %s" % (n1, n2, exc)
+        return out
     out.update(va=va, vx=vx, va_err=100.0 * (va - va_t) / va_t, vx_err=1000.0 * (vx - vx_t))
     a = np.interp(ts, t, atb)
     off_hi, miss_hi = effective_offset(a, np.interp(ts, t, vrp), n1, above=True)
@@ -133,7 +138,7 @@ def run_figures(raw, t_done, m, vdd):
             raise PostError("phase %.2f ns: %s" % (d * 1e9, exc)) from None
         worst_va = max(worst_va, abs(100.0 * (va_d - va_t) / va_t))
         worst_vx = max(worst_vx, abs(1000.0 * (vx_d - vx_t)))
-    out.update(va_err_worst=worst_va, vx_err_worst=worst_vx, t0=ts[0], t1=ts[-1])
+    out.update(va_err_worst=worst_va, vx_err_worst=worst_vx)
     return out
 
 
@@ -197,7 +202,10 @@ def figures(raw, vdd, timeline):
         raise PostError("%d of 2 runs reached done" % len(dones))
     r1 = run_figures(raw, dones[0], M_SELFTEST, vdd)
     r2 = run_figures(raw, dones[1], M_RAMP, vdd)
-    step = corner_step(t, raw["v(atb)"], r1["t0"], r1["t1"], N_SAMPLES * T_CLK / M_SELFTEST)
+    try:
+        step = corner_step(t, raw["v(atb)"], r1["t0"], r1["t1"], N_SAMPLES * T_CLK / M_SELFTEST)
+    except PostError:
+        step = None                 # informative only: a triangle with too few corners has none
     checks = {
         "go_selftest": level_at(raw, "v(go)", dones[0] + 50e-9, vdd),
         "go_ramp": level_at(raw, "v(go)", dones[1] + 50e-9, vdd),
@@ -210,17 +218,23 @@ def figures(raw, vdd, timeline):
         "nogo": nogo_check(raw, timeline["t_narrow"], timeline["t_step"], timeline["nsteps"],
                            r2["n1"], r2["n2"], timeline["limits_ramp"], vdd),
     }
+    checks["estimates"] = "no_estimate" not in r1 and "no_estimate" not in r2
     ok = all(checks.values())
-    out = [
-        ("va_err_pct", max(r1["va_err_worst"], r2["va_err_worst"])),
-        ("vx_err_mv", max(r1["vx_err_worst"], r2["vx_err_worst"])),
-        ("function_ok", 1 if ok else 0),
-        ("tri_va_v", r1["va_true"]), ("tri_vx_v", r1["vx_true"]), ("step_mv", 1000.0 * step),
-    ]
+    out = []
+    if checks["estimates"]:         # VA and VX errors exist only where both runs give estimates
+        out += [("va_err_pct", max(r1["va_err_worst"], r2["va_err_worst"])),
+                ("vx_err_mv", max(r1["vx_err_worst"], r2["vx_err_worst"]))]
+    out += [("function_ok", 1 if ok else 0),
+            ("tri_va_v", r1["va_true"]), ("tri_vx_v", r1["vx_true"])]
+    if step is not None:
+        out.append(("step_mv", 1000.0 * step))
     for tag, r in (("self", r1), ("ramp", r2)):
         out += [("n1_%s" % tag, r["n1"]), ("n2_%s" % tag, r["n2"]),
-                ("va_%s_v" % tag, r["va"]), ("vx_%s_v" % tag, r["vx"]),
-                ("va_true_%s_v" % tag, r["va_true"]), ("vx_true_%s_v" % tag, r["vx_true"]),
+                ("va_true_%s_v" % tag, r["va_true"]), ("vx_true_%s_v" % tag, r["vx_true"])]
+        if "no_estimate" in r:
+            out.append(("no_estimate_%s" % tag, 1))
+            continue
+        out += [("va_%s_v" % tag, r["va"]), ("vx_%s_v" % tag, r["vx"]),
                 ("va_err_%s_pct" % tag, r["va_err"]), ("vx_err_%s_mv" % tag, r["vx_err"]),
                 ("va_err_%s_phase_pct" % tag, r["va_err_worst"]),
                 ("off_hi_%s_mv" % tag, 1000.0 * r["off_hi"]), ("off_lo_%s_mv" % tag, 1000.0 * r["off_lo"]),
@@ -254,6 +268,8 @@ def main(argv=None):
         print("function_ok = 0")
         return 1
     for name, value in rows:
+        if name.startswith("no_estimate_"):
+            sys.stderr.write("top_post: the %s run's counts give no VA or VX estimate\n" % name[12:])
         if isinstance(value, float):
             print("%s = %.6g" % (name, value))
         else:

@@ -24,7 +24,7 @@ def saw(t, lo=0.23, hi=0.69, m=23, fly=40e-9):
     return np.where(tt < rise, lo + (hi - lo) * tt / rise, hi - (hi - lo) * (tt - rise) / fly)
 
 
-def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False):
+def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False, vx_self=0.5):
     s1 = 120           # first counted edge index of each run
     s2 = s1 + 256 + 40
     n_cyc = s2 + 256 + 10 + 60
@@ -32,7 +32,7 @@ def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False):
     rises = np.arange(n_cyc) * T + 1e-9
     clk = np.where(((t - 1e-9) % T) < T / 2, VDD, 0.0)
     t_switch = (s1 + 256 + 20) * T
-    atb = np.where(t < t_switch, tri(t, step=step), saw(t))
+    atb = np.where(t < t_switch, tri(t, vx=vx_self, step=step), saw(t))
     rec = {"time": t, "v(atb)": atb, "v(xafe.clk_cmp)": clk,
            "v(xafe.xcore.vrp)": np.full_like(t, 0.65), "v(xafe.xcore.vrn)": np.full_like(t, 0.35)}
     lim_self = dict(n1_min=35, n1_max=70, n2_min=35, n2_max=70)

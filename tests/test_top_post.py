@@ -75,6 +75,15 @@ def test_go_that_ignores_limits_fails_the_function():
     assert f["function_ok"] == 0 and f["chk_nogo"] == 0
 
 
+def test_self_test_below_the_window_is_a_measured_failure():
+    rec, tl, counts = build(vx_self=0.3)            # 0.05-0.55 V: VR+ never crossed
+    assert counts[0][0] == 0
+    f = fig(top_post.figures(rec, VDD, tl))
+    assert f["function_ok"] == 0 and f["chk_estimates"] == 0 and f["no_estimate_self"] == 1
+    assert "va_err_pct" not in f and "vx_err_mv" not in f
+    assert f["n1_self"] == 0 and f["vx_ramp_v"] == pytest.approx(0.46, abs=0.01)   # the ramp still measures
+
+
 def test_missing_second_run_fails():
     rec, tl, _ = build(drop_second_done=True)
     with pytest.raises(top_post.PostError):

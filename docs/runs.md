@@ -31,9 +31,13 @@ run (23:04:47 to 23:13:39, while the other benches ran beside it); a top run at 
 | bias_loop.pm_deg | 59.40 | 66.17 | 67.03 | 53.52 |
 | bias_start.t_start_us | 4.39 | 21.85 | 4.69 | 2.99 |
 
-At ss_cold the self-test's counts give no estimate (no sample above VR+), so the post-processing
-of the top bench exits non-zero there and va_err, vx_err and function have no figure at that
-corner. The ramp run at ss_cold counted N1 = 22, N2 = 67 in the earlier run of 22:27 UTC.
+At ss_cold the self-test's counts give no estimate (no sample above VR+). In this run the
+post-processing of the top bench then exited non-zero, so va_err, vx_err and function had no
+figure at that corner. The post-processing now treats such counts as a measured failure
+(function_ok = 0, no VA or VX error printed); run by hand on this run's ss_cold record
+(`SIGNOFF_DIR=build/signoff/fujim/spec/top/ss_cold SIGNOFF_VDD=1.71 python3 -m fujim.top_post`)
+it gives function_ok = 0, self-test N1 = 0 and N2 = 227, ramp N1 = 23 and N2 = 66 with a VA
+error of 1.33 % (1.94 % over the phase step) and a VX error of -1.1 mV.
 
 ## Earlier runs (superseded)
 
