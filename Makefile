@@ -1,15 +1,12 @@
-# FUJIM: build, run and test.
-#   make sim      the whole circuit at the typical corner: VA, VX, the counts and Go
-#   make test     the Python tests, then `signoff run` on each configuration in signoff/
-#   make budget   the error budget table
-#   make rtl      the sequencer for d_cosim (Icarus)
+# FUJIM: build, run and test
 PYTHON ?= python3
 IVERILOG ?= iverilog
+CORNER ?= tt
 RTL := rtl/fujim_seq.sv rtl/fujim_seq_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test pytest signoff budget stim clean
+.PHONY: all rtl sim test pytest signoff budget stim mutants clean
 all: rtl
 
 rtl: build/rtl/fujim_seq.vvp
@@ -18,11 +15,12 @@ build/rtl/fujim_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -o $@ $(RTL)
 
+# the whole monitor at one corner (make sim CORNER=ss_cold): about 9 minutes
+sim: rtl
+	$(PYTHON) -m fujim.sim --corner $(CORNER)
+
 stim:
 	$(PYTHON) benches/gen_top_stim.py
-
-sim: rtl
-	signoff sim signoff/fujim.toml top --corner tt
 
 budget:
 	$(PYTHON) -m fujim.budget
@@ -34,6 +32,10 @@ signoff: rtl
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
+
+# outside CI: every slip in tests/mutants.py must fail the tests
+mutants:
+	$(PYTHON) tests/mutants.py
 
 clean:
 	rm -rf build

@@ -85,10 +85,13 @@ def main(argv=None):
         sys.stderr.write("usage: python3 -m fujim.estimator COUNTFILE\n")
         return 2
     try:
-        with open(argv[0]) as fh:
+        with open(argv[0], encoding="ascii") as fh:
             text = fh.read()
     except OSError as exc:
         sys.stderr.write("estimator: cannot read %s: %s\n" % (argv[0], exc.strerror))
+        return 1
+    except UnicodeDecodeError:
+        sys.stderr.write("estimator: %s: not a text count file\n" % argv[0])
         return 1
     try:
         c = parse_counts(text)

@@ -1,22 +1,10 @@
 """Post-processing of the top bench: counts, truth, phase-swept errors and the function check.
 
-Reads top.raw from $SIGNOFF_DIR (the deck's run folder) and prints "name = value" figures:
-
-  va_err_pct   worst |VA error| in % over both runs (self-test and ramp) and over a whole
-               equivalent-time phase step: the sequencer's own counts, and the counts
-               recomputed from the recorded bus at the sampling instants shifted by every
-               phase in that step, through the effective trip levels of that run
-  vx_err_mv    the same for VX, in mV
-  function_ok  1 when both runs end in done with go, both runs' counts give estimates, the
-               sources were selected right, err stayed low, and go followed the narrowed N1
-               limit and fell (NoGo); counts that give no estimate (an edge not crossed) are a
-               measured failure: function_ok = 0, and va_err_pct and vx_err_mv are not printed
-  tri_va_v, tri_vx_v, step_mv   the triangle's amplitude, midpoint and corner step at the bus
-
-Truth is (max - min)/2 and (max + min)/2 of v(atb) over the counting window.  The effective
-trip level of each comparator is the tap voltage plus the smallest offset that reproduces the
-sequencer's count from the recorded bus; it is printed (off_hi_mv, off_lo_mv).
-Exits non-zero when the record is missing, truncated or lacks a run.
+Reads top.raw from $SIGNOFF_DIR and prints "name = value" figures (va_err_pct, vx_err_mv,
+function_ok, mid_spread_mv and the per-run details).  Truth is (max - min)/2 and (max + min)/2
+of v(atb) over the counting window.  The VA and VX errors are the worst over both runs and over
+a whole equivalent-time phase step, through each comparator's effective trip level: the tap
+plus the smallest offset that reproduces the sequencer's own count from the recorded bus.
 """
 import math
 import os
@@ -142,6 +130,20 @@ def run_figures(raw, t_done, m, vdd):
     return out
 
 
+def midpoint_spread(t, v, t0, t1, period):
+    """Spread (max - min) of the midpoints (max + min)/2 of each whole period in [t0, t1]."""
+    n = int((t1 - t0) // period)
+    if n < 2:
+        raise PostError("fewer than two whole periods in the counting window")
+    mids = []
+    for k in range(n):
+        sel = (t >= t0 + k * period) & (t < t0 + (k + 1) * period)
+        if np.count_nonzero(sel) < 10:
+            raise PostError("too few points in period %d of the counting window" % k)
+        mids.append(0.5 * (v[sel].max() + v[sel].min()))
+    return float(max(mids) - min(mids))
+
+
 def corner_step(t, v, t0, t1, period):
     """Mean outward step of a triangle's extremes beyond its straight lines, in volts.
 
@@ -193,7 +195,7 @@ def nogo_check(raw, t_narrow, t_step, nsteps, n1, n2, lim, vdd):
 
 
 def figures(raw, vdd, timeline):
-    """All figures of the top run, as a list of (name, value)."""
+    """All figures of the top run, as a list of (name, value), and a list of notes."""
     t = raw["time"]
     if "v(done)" not in raw:
         raise PostError("record lacks v(done)")
@@ -202,8 +204,10 @@ def figures(raw, vdd, timeline):
         raise PostError("%d of 2 runs reached done" % len(dones))
     r1 = run_figures(raw, dones[0], M_SELFTEST, vdd)
     r2 = run_figures(raw, dones[1], M_RAMP, vdd)
+    period = N_SAMPLES * T_CLK / M_SELFTEST
+    spread = midpoint_spread(t, raw["v(atb)"], r1["t0"], r1["t1"], period)
     try:
-        step = corner_step(t, raw["v(atb)"], r1["t0"], r1["t1"], N_SAMPLES * T_CLK / M_SELFTEST)
+        step = corner_step(t, raw["v(atb)"], r1["t0"], r1["t1"], period)
     except PostError:
         step = None                 # informative only: a triangle with too few corners has none
     checks = {
@@ -224,23 +228,26 @@ def figures(raw, vdd, timeline):
     if checks["estimates"]:         # VA and VX errors exist only where both runs give estimates
         out += [("va_err_pct", max(r1["va_err_worst"], r2["va_err_worst"])),
                 ("vx_err_mv", max(r1["vx_err_worst"], r2["vx_err_worst"]))]
-    out += [("function_ok", 1 if ok else 0),
+    out += [("function_ok", 1 if ok else 0), ("mid_spread_mv", 1000.0 * spread),
             ("tri_va_v", r1["va_true"]), ("tri_vx_v", r1["vx_true"])]
     if step is not None:
         out.append(("step_mv", 1000.0 * step))
+    notes = []
     for tag, r in (("self", r1), ("ramp", r2)):
         out += [("n1_%s" % tag, r["n1"]), ("n2_%s" % tag, r["n2"]),
                 ("va_true_%s_v" % tag, r["va_true"]), ("vx_true_%s_v" % tag, r["vx_true"])]
         if "no_estimate" in r:
             out.append(("no_estimate_%s" % tag, 1))
+            notes.append("%s run: %s" % (tag, r["no_estimate"]))
             continue
         out += [("va_%s_v" % tag, r["va"]), ("vx_%s_v" % tag, r["vx"]),
                 ("va_err_%s_pct" % tag, r["va_err"]), ("vx_err_%s_mv" % tag, r["vx_err"]),
                 ("va_err_%s_phase_pct" % tag, r["va_err_worst"]),
+                ("vx_err_%s_phase_mv" % tag, r["vx_err_worst"]),
                 ("off_hi_%s_mv" % tag, 1000.0 * r["off_hi"]), ("off_lo_%s_mv" % tag, 1000.0 * r["off_lo"]),
                 ("count_miss_%s" % tag, r["miss"])]
     out += [("chk_%s" % k, 1 if v else 0) for k, v in checks.items()]
-    return out
+    return out, notes
 
 
 def load_timeline():
@@ -262,14 +269,14 @@ def main(argv=None):
         return 2
     try:
         raw = read_raw(os.path.join(run_dir, "top.raw"))
-        rows = figures(raw, float(vdd), load_timeline())
+        rows, notes = figures(raw, float(vdd), load_timeline())
     except (OSError, RawError, PostError) as exc:
         sys.stderr.write("top_post: %s\n" % exc)
         print("function_ok = 0")
         return 1
+    for note in notes:
+        sys.stderr.write("top_post: %s\n" % note)
     for name, value in rows:
-        if name.startswith("no_estimate_"):
-            sys.stderr.write("top_post: the %s run's counts give no VA or VX estimate\n" % name[12:])
         if isinstance(value, float):
             print("%s = %.6g" % (name, value))
         else:

@@ -20,4 +20,14 @@ module fujim_seq_cosim (
         .done  (dout[20]), .go    (dout[19]), .err  (dout[18]),
         .n1    (dout[17:9]), .n2  (dout[8:0])
     );
+
+    // progress lines in the simulator's log, read by `make sim`
+    always @(negedge dout[22])
+        $display("fujim_seq: %0.2f us: fast acquisition ends", $realtime / 1000.0);
+    always @(posedge dout[23])
+        $display("fujim_seq: %0.2f us: bus switch closed, source %s", $realtime / 1000.0,
+                 dout[24] ? "ramp" : "own triangle");
+    always @(posedge dout[20])
+        #1 $display("fujim_seq: %0.2f us: done, N1 = %0d, N2 = %0d, %s%s", $realtime / 1000.0,
+                    dout[17:9], dout[8:0], dout[19] ? "Go" : "NoGo", dout[18] ? ", err" : "");
 endmodule

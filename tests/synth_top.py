@@ -24,7 +24,8 @@ def saw(t, lo=0.23, hi=0.69, m=23, fly=40e-9):
     return np.where(tt < rise, lo + (hi - lo) * tt / rise, hi - (hi - lo) * (tt - rise) / fly)
 
 
-def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False, vx_self=0.5):
+def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False, vx_self=0.5,
+          drift=0.0, off_hi=0.0, off_lo=0.0, err_rises=False, narrow=None, ramp_hi=0.69):
     s1 = 120           # first counted edge index of each run
     s2 = s1 + 256 + 40
     n_cyc = s2 + 256 + 10 + 60
@@ -32,7 +33,7 @@ def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False, v
     rises = np.arange(n_cyc) * T + 1e-9
     clk = np.where(((t - 1e-9) % T) < T / 2, VDD, 0.0)
     t_switch = (s1 + 256 + 20) * T
-    atb = np.where(t < t_switch, tri(t, vx=vx_self, step=step), saw(t))
+    atb = np.where(t < t_switch, tri(t, vx=vx_self, step=step) + drift * t, saw(t, hi=ramp_hi))
     rec = {"time": t, "v(atb)": atb, "v(xafe.clk_cmp)": clk,
            "v(xafe.xcore.vrp)": np.full_like(t, 0.65), "v(xafe.xcore.vrn)": np.full_like(t, 0.35)}
     lim_self = dict(n1_min=35, n1_max=70, n2_min=35, n2_max=70)
@@ -41,9 +42,10 @@ def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False, v
     for s in (s1, s2):
         ts = rises[s:s + 256]
         a = np.interp(ts, t, atb)
-        counts.append((int(np.count_nonzero(a > 0.65)), int(np.count_nonzero(a < 0.35))))
+        counts.append((int(np.count_nonzero(a > 0.65 + off_hi)), int(np.count_nonzero(a < 0.35 + off_lo))))
         dones.append(ts[-1] + T / 2 + 1e-9)
-    t_narrow, t_step, steps = dones[1] + 0.3e-6, 0.2e-6, [36, 30, 26, 24, 23, 22, 21, 20, 19, 18, 16, 12]
+    t_narrow, t_step = dones[1] + 0.3e-6, 0.2e-6
+    steps = [36, 30, 26, 24, 23, 22, 21, 20, 19, 18, 16, 12] if narrow is None else narrow
     done = np.zeros_like(t)
     done[(t >= dones[0]) & (t < dones[0] + 10 * T)] = VDD
     if not drop_second_done:
@@ -65,7 +67,7 @@ def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False, v
     if go_stuck:
         go = done > 0
     rec["v(go)"] = VDD * go
-    rec["v(err)"] = np.zeros_like(t)
+    rec["v(err)"] = VDD * (err_rises & (t > dones[1] - 20 * T))
     rec["v(sel_a)"] = VDD * (t > t_switch)
     rec["v(fast_a)"] = VDD * (t < (s1 - 66) * T)
     rec["v(busy)"] = VDD * ((t < dones[0]) | ((t > t_switch) & (t < dones[1])))

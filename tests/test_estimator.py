@@ -55,6 +55,7 @@ def test_reference_vx02_with_n1_n2_swapped_gives_the_mirror_midpoint():
     ("empty.txt", "found 0 lines"),
     ("two_lines.txt", "found 2 lines"),
     ("no_such_file.txt", "cannot read"),
+    ("binary_counts.bin", "not a text count file"),
 ])
 def test_refused_with_message_and_nonzero_exit(name, words):
     r = run_cli(name)

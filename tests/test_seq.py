@@ -19,4 +19,4 @@ def test_sequencer_bench(tmp_path):
     m = re.search(r"^(\d+) passed, (\d+) failed$", r.stdout, re.M)
     assert m, r.stdout + r.stderr
     assert int(m.group(2)) == 0, r.stdout
-    assert int(m.group(1)) == 19, r.stdout      # every check of the bench ran
+    assert int(m.group(1)) == 29, r.stdout      # every check of the bench ran

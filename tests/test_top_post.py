@@ -7,13 +7,15 @@ import numpy as np
 import pytest
 
 from fujim import top_post
+from fujim.estimator import estimate
 from fujim.rawfile import RawError, read_raw, write_raw
 from tests.synth_top import VDD, build
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def fig(rows):
+def fig(result):
+    rows, _notes = result
     return dict(rows)
 
 
@@ -116,3 +118,72 @@ def test_command_line_fails_without_record(tmp_path):
     r = subprocess.run([sys.executable, "-m", "fujim.top_post"], capture_output=True, text=True, cwd=ROOT, env=env)
     assert r.returncode != 0
     assert "function_ok = 0" in r.stdout
+
+
+def test_phase_sweep_finds_what_the_own_counts_miss():
+    rec, tl, _ = build(vx_self=0.51)               # own phase rounds well, others do not
+    f = fig(top_post.figures(rec, VDD, tl))
+    assert abs(f["va_err_self_pct"]) < 0.5
+    assert f["va_err_self_phase_pct"] == pytest.approx(1.05, abs=0.1)
+    assert f["va_err_pct"] == pytest.approx(f["va_err_self_phase_pct"])
+
+
+@pytest.mark.parametrize("kwargs, worse", [
+    (dict(step=0.005), "self"),                    # corner step: the self-test is worse
+    (dict(off_lo=-0.01), "ramp"),                  # low trip 10 mV down: the ramp is worse
+])
+def test_va_error_is_the_worse_run_in_either_order(kwargs, worse):
+    rec, tl, _ = build(**kwargs)
+    f = fig(top_post.figures(rec, VDD, tl))
+    other = "ramp" if worse == "self" else "self"
+    assert f["va_err_%s_phase_pct" % worse] > f["va_err_%s_phase_pct" % other] + 0.3
+    assert f["va_err_pct"] == pytest.approx(f["va_err_%s_phase_pct" % worse])
+
+
+@pytest.mark.parametrize("kwargs, worse", [
+    (dict(), "ramp"),                              # the sawtooth's flyback phase
+    (dict(off_hi=0.01), "self"),                   # high trip 10 mV up: the triangle is worse
+])
+def test_vx_error_is_the_worse_run_in_either_order(kwargs, worse):
+    rec, tl, _ = build(**kwargs)
+    f = fig(top_post.figures(rec, VDD, tl))
+    other = "ramp" if worse == "self" else "self"
+    assert f["vx_err_%s_phase_mv" % worse] > f["vx_err_%s_phase_mv" % other] + 0.3
+    assert f["vx_err_mv"] == pytest.approx(f["vx_err_%s_phase_mv" % worse])
+
+
+@pytest.mark.parametrize("kwargs, sign", [(dict(off_lo=-0.01), 1), (dict(off_hi=0.01), -1)])
+def test_vx_error_sign_follows_the_trip_offset(kwargs, sign):
+    rec, tl, counts = build(**kwargs)
+    f = fig(top_post.figures(rec, VDD, tl))
+    _, vx = estimate(256, counts[0][0], counts[0][1], 0.65, 0.35)
+    want = 1000.0 * (vx - f["vx_true_self_v"])
+    assert sign * want > 3.0                       # a lower VR- trip reads VX high, a higher VR+ low
+    assert f["vx_err_self_mv"] == pytest.approx(want, abs=0.05)
+
+
+def test_midpoint_spread_of_a_drifting_triangle():
+    rec, tl, _ = build(drift=1e3)                  # 1 mV/us over 25 whole periods of 474 ns
+    f = fig(top_post.figures(rec, VDD, tl))
+    assert f["mid_spread_mv"] == pytest.approx(11.85, abs=0.6)
+    rec, tl, _ = build()
+    assert fig(top_post.figures(rec, VDD, tl))["mid_spread_mv"] < 0.5
+
+
+def test_err_at_the_end_fails_the_function():
+    rec, tl, _ = build(err_rises=True)
+    f = fig(top_post.figures(rec, VDD, tl))
+    assert f["function_ok"] == 0 and f["chk_no_err"] == 0
+
+
+def test_go_that_never_falls_fails_the_function():
+    rec, tl, counts = build(narrow=[36, 30, 26, 24])
+    assert counts[1][0] < 24                       # every narrowed limit still holds the ramp's N1
+    f = fig(top_post.figures(rec, VDD, tl))
+    assert f["function_ok"] == 0 and f["chk_nogo"] == 0
+
+
+def test_no_estimate_reason_is_given():
+    rec, tl, _ = build(vx_self=0.3)
+    rows, notes = top_post.figures(rec, VDD, tl)
+    assert any("self run" in n and "PL3 = 0" in n for n in notes)

@@ -1,0 +1,130 @@
+"""The main job: the whole monitor at one corner, with progress, then its result in plain words."""
+import argparse
+import os
+import subprocess
+import sys
+import time
+import tomllib
+
+from fujim.rawfile import RawError, read_raw
+from fujim.top_post import PostError, figures, load_timeline
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def corners():
+    """Supply of each locked corner, by name."""
+    with open(os.path.join(ROOT, "signoff", "fujim.limits.toml"), "rb") as fh:
+        return {c["name"]: c["vdd"] for c in tomllib.load(fh)["corner"]}
+
+
+def run_folder(corner):
+    return os.path.join(ROOT, "build", "signoff", "fujim.sim.top", "spec", "top", corner)
+
+
+def progress_lines(log_path, seen):
+    """New progress lines of the sequencer in the simulator's log."""
+    try:
+        with open(log_path, errors="replace") as fh:
+            lines = [ln.rstrip() for ln in fh if ln.startswith("fujim_seq:")]
+    except OSError:
+        return []
+    new = lines[seen[0]:]
+    seen[0] = len(lines)
+    return new
+
+
+def simulate(corner, jobs, poll=5.0):
+    """Run the top bench through signoff and echo its progress; return signoff's exit status."""
+    cmd = ["signoff", "sim", "signoff/fujim.toml", "top", "--corner", corner, "-j", str(jobs)]
+    print("running: %s" % " ".join(cmd), flush=True)
+    log_path = os.path.join(run_folder(corner), "run.log")
+    for stale in (log_path, os.path.join(run_folder(corner), "top.raw")):
+        if os.path.exists(stale):
+            os.remove(stale)
+    start = time.monotonic()
+    with open(os.path.join(ROOT, "build", "sim_%s.log" % corner), "w") as out:
+        proc = subprocess.Popen(cmd, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+        seen, last_beat = [0], start
+        while proc.poll() is None:
+            time.sleep(poll)
+            now = time.monotonic()
+            for line in progress_lines(log_path, seen):
+                print("  [%s] %s" % (elapsed(now - start), line), flush=True)
+                last_beat = now
+            if now - last_beat >= 60:
+                print("  [%s] simulating" % elapsed(now - start), flush=True)
+                last_beat = now
+        for line in progress_lines(log_path, seen):
+            print("  [%s] %s" % (elapsed(time.monotonic() - start), line), flush=True)
+    print("simulation ended after %s" % elapsed(time.monotonic() - start), flush=True)
+    return proc.returncode
+
+
+def elapsed(seconds):
+    return "%d min %02d s" % divmod(int(seconds), 60)
+
+
+def report(rows, notes, corner, record):
+    """The monitor's own result, one column a run."""
+    f = dict(rows)
+    lines = ["", "FUJIM at %s, record %s" % (corner, record), ""]
+    table = [("", "self-test (own triangle)", "ramp (PWM ramp)")]
+
+    def cell(tag, key, fmt):
+        k = key % tag
+        return fmt % f[k] if k in f else "no estimate"
+
+    for label, key, fmt in (("N1, samples above VR+", "n1_%s", "%d"),
+                            ("N2, samples below VR-", "n2_%s", "%d"),
+                            ("VA from the counts", "va_%s_v", "%.4f V"),
+                            ("VX from the counts", "vx_%s_v", "%.4f V"),
+                            ("VA of the bus (max - min)/2", "va_true_%s_v", "%.4f V"),
+                            ("VX of the bus (max + min)/2", "vx_true_%s_v", "%.4f V"),
+                            ("VA error, own counts", "va_err_%s_pct", "%+.2f %%"),
+                            ("VA error, worst phase", "va_err_%s_phase_pct", "%.2f %%"),
+                            ("VX error, own counts", "vx_err_%s_mv", "%+.2f mV"),
+                            ("VX error, worst phase", "vx_err_%s_phase_mv", "%.2f mV")):
+        table.append((label, cell("self", key, fmt), cell("ramp", key, fmt)))
+    table.append(("Go at done", "Go" if f.get("chk_go_selftest") else "NoGo",
+                  "Go" if f.get("chk_go_ramp") else "NoGo"))
+    width = [max(len(r[i]) for r in table) for i in range(3)]
+    for r in table:
+        lines.append("  %-*s  %-*s  %s" % (width[0], r[0], width[1], r[1], r[2]))
+    lines.append("")
+    lines.append("  go fell when the N1 limit was narrowed below N1: %s" % ("yes" if f.get("chk_nogo") else "no"))
+    lines.append("  err stayed low: %s" % ("yes" if f.get("chk_no_err") else "no"))
+    lines.append("  midpoint spread of the triangle over the count: %.1f mV" % f["mid_spread_mv"])
+    if "va_err_pct" in f:
+        lines.append("  worst of both runs: VA error %.2f %%, VX error %.2f mV" % (f["va_err_pct"], f["vx_err_mv"]))
+    lines.append("  the monitor %s its job (function_ok = %d)" % ("did" if f["function_ok"] else "did not do", f["function_ok"]))
+    lines += ["  note: %s" % n for n in notes]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m fujim.sim", description=__doc__)
+    supply = corners()
+    ap.add_argument("--corner", default="tt", choices=sorted(supply))
+    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--report-only", action="store_true", help="read the last record, don't simulate")
+    ap.add_argument("--record", help="folder holding top.raw (default: the corner's run folder)")
+    args = ap.parse_args(argv)
+    record = args.record or run_folder(args.corner)
+    if not args.report_only:
+        status = simulate(args.corner, args.jobs)
+        if status not in (0, 1, 2):
+            print("signoff sim failed with exit status %d; its output is in build/sim_%s.log" % (status, args.corner))
+            return 1
+    try:
+        raw = read_raw(os.path.join(record, "top.raw"))
+        rows, notes = figures(raw, supply[args.corner], load_timeline())
+    except (OSError, RawError, PostError) as exc:
+        print("the run gave no usable record: %s (signoff's output: build/sim_%s.log)" % (exc, args.corner))
+        return 1
+    print(report(rows, notes, args.corner, record))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

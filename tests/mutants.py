@@ -1,0 +1,67 @@
+"""Applies each slip below to a copy of the project and runs the tests, which must fail on every one.
+
+    python3 tests/mutants.py      (make mutants; outside CI, about a minute)
+"""
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+MUTANTS = [
+    ("phase sweep removed", "fujim/top_post.py",
+     "for d in np.linspace(0.0, step, 41)[:-1]:", "for d in []:"),
+    ("VA worst from the self-test only", "fujim/top_post.py",
+     'max(r1["va_err_worst"], r2["va_err_worst"])', 'r1["va_err_worst"]'),
+    ("VA worst from the ramp only", "fujim/top_post.py",
+     'max(r1["va_err_worst"], r2["va_err_worst"])', 'r2["va_err_worst"]'),
+    ("VX worst from the self-test only", "fujim/top_post.py",
+     'max(r1["vx_err_worst"], r2["vx_err_worst"])', 'r1["vx_err_worst"]'),
+    ("VX worst from the ramp only", "fujim/top_post.py",
+     'max(r1["vx_err_worst"], r2["vx_err_worst"])', 'r2["vx_err_worst"]'),
+    ("VX error sign flipped", "fujim/top_post.py",
+     "vx_err=1000.0 * (vx - vx_t)", "vx_err=1000.0 * (vx_t - vx)"),
+    ("NoGo check forced true", "fujim/top_post.py",
+     '"nogo": nogo_check(', '"nogo": True or nogo_check('),
+    ("NoGo check without the fall", "fujim/top_post.py", "return ok and fell", "return ok"),
+    ("NoGo check left out of the function", "fujim/top_post.py",
+     "ok = all(checks.values())", "ok = all(v for k, v in checks.items() if k != 'nogo')"),
+    ("err check forced true", "fujim/top_post.py", '"no_err": not any(', '"no_err": True or not any('),
+    ("midpoint spread from the amplitudes", "fujim/top_post.py",
+     "mids.append(0.5 * (v[sel].max() + v[sel].min()))", "mids.append(0.5 * (v[sel].max() - v[sel].min()))"),
+    ("n1_min ignored", "rtl/fujim_seq.sv", "&& (n1 >= n1_min) ", ""),
+    ("n2_max ignored", "rtl/fujim_seq.sv", "&& (n2 <= n2_max)", ""),
+    ("N1 > 0 dropped", "rtl/fujim_seq.sv", "(n1 != 9'd0) && ", ""),
+    ("SETTLE one cycle late", "rtl/fujim_seq.sv",
+     "if (cnt == CW'(SETTLE - 1)) begin", "if (cnt == CW'(SETTLE)) begin"),
+    ("binary count file read as text", "fujim/estimator.py",
+     'with open(argv[0], encoding="ascii") as fh:', "with open(argv[0], errors='replace') as fh:"),
+]
+
+
+def main():
+    survived = 0
+    for name, path, old, new in MUTANTS:
+        with tempfile.TemporaryDirectory() as tmp:
+            copy = os.path.join(tmp, "fujim")
+            shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
+            target = os.path.join(copy, path)
+            text = open(target).read()
+            if old not in text:
+                print("not applied (the code has changed): %s" % name)
+                survived += 1
+                continue
+            open(target, "w").write(text.replace(old, new, 1))
+            r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "tests",
+                                "--ignore=tests/mutants.py"], cwd=copy, capture_output=True, text=True)
+            caught = r.returncode != 0
+            survived += not caught
+            print("%-8s %s" % ("caught" if caught else "SURVIVED", name))
+    print("%d of %d mutants survived" % (survived, len(MUTANTS)))
+    return 1 if survived else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+"""The main job's report, read from synthetic records."""
+import os
+import subprocess
+import sys
+
+from fujim import sim, top_post
+from fujim.rawfile import write_raw
+from tests.synth_top import VDD, build
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def report_of(**kwargs):
+    rec, tl, counts = build(**kwargs)
+    rows, notes = top_post.figures(rec, VDD, tl)
+    return sim.report(rows, notes, "tt", "synthetic"), counts
+
+
+def row(out, label):
+    return next(ln for ln in out.splitlines() if ln.strip().startswith(label)).split()
+
+
+def test_report_gives_counts_estimates_and_go():
+    out, counts = report_of()
+    assert row(out, "N1, samples above VR+")[-2:] == [str(counts[0][0]), str(counts[1][0])]
+    assert row(out, "N2, samples below VR-")[-2:] == [str(counts[0][1]), str(counts[1][1])]
+    va = row(out, "VA from the counts")
+    assert abs(float(va[-4]) - 0.25) < 0.005 and abs(float(va[-2]) - 0.23) < 0.005
+    vx = row(out, "VX from the counts")
+    assert abs(float(vx[-4]) - 0.50) < 0.005 and abs(float(vx[-2]) - 0.46) < 0.005
+    assert row(out, "Go at done")[-2:] == ["Go", "Go"]
+    assert "the monitor did its job (function_ok = 1)" in out
+
+
+def test_report_of_a_self_test_that_misses_an_edge():
+    out, _ = report_of(vx_self=0.3)
+    assert row(out, "VA from the counts")[-4:-2] == ["no", "estimate"]
+    assert row(out, "Go at done")[-2:] == ["NoGo", "Go"]
+    assert "did not do its job" in out and "PL3 = 0" in out
+
+
+def cli(folder):
+    return subprocess.run([sys.executable, "-m", "fujim.sim", "--report-only", "--corner", "tt",
+                           "--record", str(folder)], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_command_line_reads_a_record(tmp_path):
+    rec, _, counts = build()
+    write_raw(str(tmp_path / "top.raw"), rec)
+    r = cli(tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert row(r.stdout, "N1, samples above VR+")[-2] == str(counts[0][0])
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    r = cli(tmp_path)
+    assert r.returncode == 1 and "no usable record" in r.stdout
+    (tmp_path / "top.raw").write_bytes(b"Title: top\nNo. Points: x\n")
+    r = cli(tmp_path)
+    assert r.returncode == 1 and "no usable record" in r.stdout
