@@ -1,50 +1,214 @@
-FUJIM: cases from the second review of the plan
-================================================
+FUJIM design-review table
+=========================
 
-The second review read the plan and the specification; it simulated nothing. Each case below
-is stated briefly in the project's own words, with what the project does about it. The
-project's review table (FUJIM design-review table) lists the first review's
-findings R1 to R12.
+The plan was reviewed twice before design work, and the first cut of the whole circuit once
+after its first complete sign-off run. Each finding is listed below with its failing case, its
+severity, what was done about it, and the test or run that covers it. R1 to R12 and the minor
+findings come from the review of the plan, C1 to C5 from the second review of the plan, and F1
+to F13 from the review of the first cut. Figures of the runs named here are in the FUJIM run
+record, and design failures met on the way are in FUJIM design failures.
 
-1. Triangle corner step over temperature (bias not constant-gm)
-----------------------------------------------------------------
-A vcm/R bias gives an OTA whose 1/Gm still carries the thermal voltage, so an Rz of
-res_high_po nulled at 27 C leaves a corner step of several mV at 125 C (2 to 4 % of VA).
-The triangle's OTA is therefore biased from a beta-multiplier on res_high_po with
-pfet_01v8_lvt devices like the OTA's input pair, with its own start-up (fujim_bias, output
-ib_ota); the vcm/R generator still biases the buffer and the preamplifiers. Shown by: the top
-bench's step_mv and va_err_pct at every corner, and bias_start for the new cell's start-up.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-2. VA error judged at one sampling phase
-----------------------------------------
-With 256 coherent samples the in-window count depends on the clock-to-tclk phase within one
-1.85 ns equivalent-time step, and one phase per corner can pass a monitor that usually misses.
-The top bench's post-processing (fujim/top_post.py) recomputes the counts from the recorded
-bus at the sampling instants shifted over the whole step (40 phases), through the effective
-trip levels of that run, and prints the worst VA and VX error of the run's own counts and of
-every phase as va_err_pct and vx_err_mv. Tested on synthetic records (tests/test_top_post.py).
-
-3. Decision time measured on the schematic comparator
-------------------------------------------------------
-The decision-time row is held on the extracted netlist, and only fujim_core is drawn. The
-cmp_tdec bench therefore instantiates fujim_core, with both outputs loaded by the sequencer's
-input cell, so that the core's layout entry reaches it. The row is met on the schematic core
-(4.82 ns at worst, ss_cold), and sign-off refuses a pending row under which nothing fails, so
-the open item stands under the pending part `layout`, whose reason names this row, until the
-core is drawn and extracted.
-
-4. The model-match figure leaves out the comparators
-----------------------------------------------------
-A figure computed on both sides from bus crossing times through the same separately measured
-trip levels compares only the bus waveforms: a threshold moved by kickback, or a model
-comparator with its offset sign reversed, would pass. The model is not built yet. Its rule,
-kept here and in the pending list: va_diff_pct compares VAs computed from each side's own
-comparator decisions in the run, the two 256-count results at the same sampling phase.
-
-5. A start given during SETTLE
-------------------------------
-The sequencer (rtl/fujim_seq.sv) holds busy high through SETTLE, latches a start that arrives
-then together with its mode, and runs it when SETTLE ends. The sequencer's Icarus unit bench
-(tests/seq_tb.sv) gives a one-cycle start in mode 1 during SETTLE and checks that it runs with
-its mode; the top bench gives its self-test start during SETTLE too. The case still belongs in
-the logic bench around the model, which is not built yet (pending: logic).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The OTA's 1/Gm steps the triangle outward by 2 Io/Gm at every reversal: 17 to 28 mV,
+       a VA error of -4 to -7 %.
+     - serious
+     - Rz in series with the integrating capacitor, the OTA biased constant-gm from
+       res_high_po so that Rz tracks 1/Gm, vcm decoupled on the ladder.
+     - top prints ``step_mv`` at the bus at every corner; the model's corner-step parameter
+       is pending (``model``).
+   * - R2
+     - A NAND latch after a p-input StrongARM forces hi = lo = 1 during every reset.
+     - serious
+     - NOR SR latch, which holds while both inputs are low.
+     - cmp_tdec prints ``hold_hi_ok`` and ``hold_lo_ok`` through a whole reset half-cycle.
+   * - R3
+     - A gm-C servo on the pull sink is a second integrator: phase margin near 0 deg.
+     - serious
+     - PI servo with its zero below crossover and a ripple pole above it.
+     - tri_loop ``servo_pm_deg`` in transient with the triangle running, at 45, 50 and 55 %
+       tclk duty, every corner (row tri_servo_pm).
+   * - R4
+     - hi and lo registered on the rising edge that launches the next decision.
+     - serious
+     - The sequencer runs on the falling clk edge.
+     - tests/seq_tb.sv counts a known pattern; the logic bench at the decision window's edges
+       and the flow's hold and setup slack are pending (``logic``, ``flow``).
+   * - R5
+     - cmp_tdec set its 1 mV overdrive from the tap, not from the trip point.
+     - serious
+     - The bench finds each trip point first, then steps to trip +- 1 mV, both polarities,
+       both comparators, and fails when no trip is found.
+     - cmp_tdec at every corner (row cmp_decision, and core_decision on the extracted core).
+   * - R6
+     - VA followed 1/(R C): 0.185 to 0.34 V over corners.
+     - serious
+     - Io from a switched-capacitor V-to-I, so that VA is a ratio of MIM capacitors.
+     - top ``tri_va_v`` at every corner; tri_loop ``tri_va_v`` at the crossings with low
+       passives (``make crossings``).
+   * - R7
+     - The servo needed 50 to 100 us to settle against a 3.2 us wait, hidden by an initial
+       condition.
+     - serious
+     - SETTLE with fast acquisition, a tclk-activity check that sets err, and a top bench
+       from a supply ramp with no initial condition.
+     - top at every corner (``chk_fast_settle``, ``mid_spread_mv``, ``function_ok``);
+       tests/seq_tb.sv stops tclk and checks err and go.
+   * - R8
+     - model_match could fail on quantization alone.
+     - serious
+     - Superseded by C4: both sides report their own 256-count VA at the same sampling phase.
+     - Pending (``model``).
+   * - R9
+     - The typical VA budget was over 2 % (quantization is 1.31 % near 0.25 V, not 1.05 %).
+     - serious
+     - The budget carries quantization at its worst case; Rz takes the corner step and the
+       rounding.
+     - tests/test_budget.py reproduces 1.05, 1.31 and 1.54 %.
+   * - R10
+     - Buffer tail headroom at ss_cold was 0.13 V, not 0.25 V.
+     - serious
+     - pfet_01v8_lvt pair in its own well, folded first stage, near weak inversion.
+     - buf_ac ``tail_headroom_v`` and ``follow_err_mv`` (row buf_follow at ss_cold).
+   * - R11
+     - The preamp plan did not carry the device areas that the mismatch split needs.
+     - serious
+     - Preamp pairs sized for sigma of 2 mV or less, StrongARM pairs of pfet_01v8, 10 pF or
+       more on each tap.
+     - cmp_thr over 12 fixed-seed samples at every corner (row cmp_threshold).
+   * - R12
+     - The run table did not fit CI's 30 minutes.
+     - serious
+     - Circuit faults aim at short benches, the model uses the self-test path only.
+     - The time of a top run and of each CI run in the run record.
+   * - minor 1
+     - An nfet follower in the bias needs more gate than a 5T OTA gives at ss_cold.
+     - minor
+     - pfet pass devices.
+     - bias_start at every corner.
+   * - minor 2
+     - Swapped N1 and N2 moved VX by less than 20 mV with centred stimuli.
+     - minor
+     - The ramp is off-centre (VX 0.46 V); the estimator's tests run the VX = 0.2 V case of
+       the reference technique in both orders.
+     - tests/test_estimator.py, tests/test_top_post.py (swapped counts).
+   * - minor 3
+     - A buffer at 60 deg of margin and 70 MHz needs 1.15 to 1.3 mA.
+     - minor
+     - 60 MHz at 55 to 62 deg within 850 uA, with Rz taking the rounding.
+     - buf_ac ``idd_ua``, top ``idd_ma`` (row idd).
+   * - C1
+     - A vcm/R bias leaves the OTA's 1/Gm with the thermal voltage, so Rz nulled at 27 C
+       leaves several mV of corner step at 125 C.
+     - serious
+     - The OTA is biased from a beta-multiplier on res_high_po with devices like its input
+       pair, with its own start-up.
+     - top ``step_mv`` and ``va_err_pct`` at every corner; bias_start.
+   * - C2
+     - One sampling phase per corner can pass a monitor that usually misses.
+     - serious
+     - top's post-processing recomputes the counts over a whole equivalent-time phase step
+       through the run's effective trip levels and reports the worst.
+     - tests/test_top_post.py (the phase-sweep case fails when the sweep is removed).
+   * - C3
+     - The decision time was measured on the schematic comparator.
+     - serious
+     - cmp_tdec instantiates fujim_core, the drawn block, loaded by the sequencer's input
+       cells.
+     - core_decision in signoff/fujim_core.toml on the extracted core, and cmp_decision in
+       the main configuration through the core's layout key.
+   * - C4
+     - A model-match figure from bus crossings through shared trip levels misses a
+       comparator's error.
+     - serious
+     - va_diff_pct compares the VAs that each side reports from its own comparator decisions,
+       the 256-count results at the same sampling phase.
+     - Pending (``model``).
+   * - C5
+     - A start given during SETTLE could be lost.
+     - serious
+     - The sequencer latches it with its mode and runs it when SETTLE ends.
+     - tests/seq_tb.sv; the top bench gives its self-test start during SETTLE; the logic
+       bench's case is pending (``logic``).
+   * - F1
+     - The midpoint servo rang at about 83 kHz with a damping ratio near 0.13 through the
+       count: VA error 13.5 % at tt.
+     - serious
+     - See the triangle generator's entries in the design failures: the integral zero well
+       below crossover, fast acquisition by a proportional boost, the integrator preset.
+     - top ``mid_spread_mv`` and ``va_err_pct`` at every corner; tri_loop ``servo_pm_deg``.
+   * - F2
+     - tri_loop broke the servo loop at one path and stopped its tones below crossover:
+       53 deg printed for a loop of about 20 deg.
+     - serious
+     - The break opens every path of the loop, with tones to three times the crossover.
+     - tri_loop ``servo_pm_deg`` (row tri_servo_pm) and the planted servo fault.
+   * - F3
+     - The servo ran out of range at the slow corners (it had to give 0.22 to 0.25 Io).
+     - serious
+     - The pull's fixed part and the servo's range redesigned so that it works mid-range.
+     - tri_loop prints the servo's current as a share of its range at every corner.
+   * - F4
+     - Io started in 22.8 us at ss_cold, with an overshoot to 24.8 uA.
+     - serious
+     - A V-to-I pair with headroom, so that its tail keeps its current at start-up.
+     - bias_start ``t_start_us`` and each output's settling time (row bias_startup).
+   * - F5
+     - The OTA's branches carried less than Io at ss_cold (6.5 against 9.2 uA).
+     - serious
+     - Branch currents of at least 1.2 Io at every corner.
+     - tri_loop prints both currents at every corner.
+   * - F6
+     - The integrator rang once the multiplexer selected the ramp.
+     - serious
+     - The integrator compensated on its own side, stable in both multiplexer states.
+     - tri_loop ``ota_pm_deg`` in both states (row tri_ota_pm).
+   * - F7
+     - cmp_thr found thresholds with the bus nearly still, while in operation each crossing
+       kicks the tap for about 300 ns.
+     - serious
+     - Thresholds found with the bus crossing the tap at the triangle's slope, and taps that
+       recover within a half period.
+     - cmp_thr over 12 samples at every corner, with each tap's movement at its crossings.
+   * - F8
+     - Preamp gain 4.49 at ff_hot and a threshold sigma of 3.4 mV left no margin on the
+       threshold row.
+     - serious
+     - Preamp gain of at least 6 at every corner, and a recorded mismatch run of the whole
+       circuit.
+     - The preamp gain printed at every corner; ``make mismatch`` in the run record.
+   * - F9
+     - The bus switch's resistance and the buffer's following range had no judged figure.
+     - serious
+     - Locked rows bus_switch_r and buf_follow, and the bus_switch bench.
+     - bus_switch ``r_max_ohm`` at every corner; buf_ac ``follow_err_mv`` at ss_cold.
+   * - F10
+     - cmp_thr, cmp_tdec and buf_ac fed their bias pins from ideal sinks.
+     - serious
+     - Every bias pin in a bench is fed by fujim_bias.
+     - The bench decks.
+   * - F11
+     - Mutations of the post-processing, the sequencer and the estimator survived the tests.
+     - serious
+     - A case that each mutation fails.
+     - ``make mutants`` applies each of them to a copy and runs the tests.
+   * - F12
+     - ``make sim`` ran 11 minutes silently, then exited 2 on a missed row with a truncated
+       line.
+     - serious
+     - The main job shows progress, prints the counts, VA, VX, Go or NoGo and their errors
+       plainly, takes a corner and exits 0 when the run worked.
+     - tests/test_sim.py on synthetic records; ``make sim`` in the run record.
+   * - F13
+     - Two review documents in two folders.
+     - serious
+     - One table (this one) and one documents folder, doc/.
+     - This document.
