@@ -14,11 +14,4 @@ XB1 lqb lq  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XB2 lqb lq  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB3 out lqb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XB4 out lqb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* estimated wire load
-Cw_pp  pp  vss 3f
-Cw_pn  pn  vss 3f
-Cw_sq  sq  vss 2f
-Cw_sqb sqb vss 2f
-Cw_lq  lq  vss 2f
-Cw_lqb lqb vss 1f
 .ends fujim_cmp

@@ -7,7 +7,4 @@
 XLAD vref vss vrp vcm vrn fujim_ladder
 XCHI vdd vss clk atb vrp ib_hi hi fujim_cmp
 XCLO vdd vss clk vrn atb ib_lo lo fujim_cmp
-* estimated wire load on the tap nets between ladder and comparators
-Cw_vrp vrp vss 10f
-Cw_vrn vrn vss 10f
 .ends fujim_core

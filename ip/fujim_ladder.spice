@@ -48,25 +48,4 @@ XCN3 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 XCN4 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * vcm: 36 um x 36 um = 2.6 pF (>= 2 pF at cap low)
 XCM1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
-* estimated wire load on the internal unit-to-unit nets
-Cw_n1  n1  vss 2f
-Cw_n2  n2  vss 2f
-Cw_n3  n3  vss 2f
-Cw_n4  n4  vss 2f
-Cw_n5  n5  vss 2f
-Cw_n6  n6  vss 2f
-Cw_n8  n8  vss 2f
-Cw_n9  n9  vss 2f
-Cw_n11 n11 vss 2f
-Cw_n12 n12 vss 2f
-Cw_n14 n14 vss 2f
-Cw_n15 n15 vss 2f
-Cw_n16 n16 vss 2f
-Cw_n17 n17 vss 2f
-Cw_n18 n18 vss 2f
-Cw_n19 n19 vss 2f
-Cw_n20 n20 vss 2f
-Cw_n21 n21 vss 2f
-Cw_n22 n22 vss 2f
-Cw_n23 n23 vss 2f
 .ends fujim_ladder

@@ -36,8 +36,4 @@ XMC2 outp vss d2 d2 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=2.9 pd
 * w=2 for matching: sigma(dR/R) = 2.06 %um / sqrt(180) = 0.15 %, about 0.1 mV at the input.
 XRL1 outn vss vss sky130_fd_pr__res_high_po w=2 l=101.5
 XRL2 outp vss vss sky130_fd_pr__res_high_po w=2 l=101.5
-* estimated wire load
-Cw_tail tail vss 5f
-Cw_d1   d1   vss 2f
-Cw_d2   d2   vss 2f
 .ends fujim_preamp

@@ -12,8 +12,4 @@ XP3 p2 s  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XP4 qb q  p2  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN3 qb s  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XN4 qb q  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* estimated wire load
-Cw_qb qb vss 2f
-Cw_p1 p1 vss 0.5f
-Cw_p2 p2 vss 0.5f
 .ends fujim_srlatch

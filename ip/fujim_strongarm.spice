@@ -22,9 +22,4 @@ XMR1 q  clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 XMR2 qb clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3 x1 clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR4 x2 clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load
-Cw_clkb clkb vss 3f
-Cw_tail  tail vss 2f
-Cw_x1    x1   vss 1f
-Cw_x2    x2   vss 1f
 .ends fujim_strongarm
