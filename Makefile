@@ -9,7 +9,7 @@ RTL := rtl/fujim_seq.sv rtl/fujim_seq_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test pytest signoff budget stim clean
+.PHONY: all rtl sim test pytest signoff budget stim layout clean
 all: rtl
 
 rtl: build/rtl/fujim_seq.vvp
@@ -17,6 +17,11 @@ rtl: build/rtl/fujim_seq.vvp
 build/rtl/fujim_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -o $@ $(RTL)
+
+layout: build/gds/fujim_core.gds
+
+build/gds/fujim_core.gds: layout/fujim_core.py
+	$(PYTHON) layout/fujim_core.py $@
 
 stim:
 	$(PYTHON) benches/gen_top_stim.py

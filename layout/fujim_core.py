@@ -1,0 +1,843 @@
+"""Layout of fujim_core: the reference ladder, its tap capacitors and the two window comparators."""
+
+import argparse
+import math
+import pathlib
+
+import klayout.db as db
+
+# Device sizes, kept equal to ip/fujim_*.spice
+SIZES = {
+    "ladder_unit": {"w": 1.0, "l": 14.2},
+    "ladder_units": 24,
+    "ladder_taps": {"vrn": 7, "vcm": 10, "vrp": 13},
+    "tap_cap": {"w": 40.0, "l": 40.0, "count": 4},
+    "vcm_cap": {"w": 36.0, "l": 36.0},
+    "pair": {"w": 5.0, "l": 0.75, "fingers": 20},
+    "cascode": {"w": 5.0, "l": 0.5, "fingers": 4},
+    "tail": {"w": 5.0, "l": 1.0, "fingers": 2, "units": 6},
+    "load": {"w": 2.0, "l": 101.5},
+    "sa_pair": {"w": 3.0, "l": 0.5, "fingers": 2},
+    "sa_tail": {"w": 4.0, "l": 0.15, "fingers": 2},
+    "sa_clock_p": {"w": 4.0, "l": 0.15},
+    "sa_clock_n": {"w": 2.0, "l": 0.15},
+    "sa_cross_p": {"w": 2.0, "l": 0.15},
+    "sa_cross_n": {"w": 1.0, "l": 0.15},
+    "sa_reset": {"w": 1.0, "l": 0.15},
+    "latch_p": {"w": 2.0, "l": 0.15},
+    "latch_n": {"w": 0.5, "l": 0.15},
+    "buffer_p": {"w": 1.0, "l": 0.15},
+    "buffer_n": {"w": 0.5, "l": 0.15},
+    "driver_p": {"w": 3.0, "l": 0.15},
+    "driver_n": {"w": 1.5, "l": 0.15},
+}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
+    "capm": (89, 44), "boundary": (235, 4),
+}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+# cut, its size and spacing, and the least enclosure (all round, then on two opposite sides) by the layer below and above
+CUTS = {
+    ("li", "m1"): ("mcon", 0.17, 0.19, (0.0, 0.08), (0.03, 0.06)),
+    ("m1", "m2"): ("via", 0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
+    ("m2", "m3"): ("via2", 0.2, 0.2, (0.04, 0.085), (0.065, 0.065)),
+    ("m3", "m4"): ("via3", 0.2, 0.2, (0.06, 0.09), (0.065, 0.065)),
+}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+MIN_AREA = {"li": 0.0561, "m1": 0.083, "m2": 0.0676, "m3": 0.24, "m4": 0.24}
+PAD = {"li": 0.25, "m1": 0.26, "m2": 0.26, "m3": 0.5, "m4": 0.5}
+
+CONTACT = 0.17          # licon
+SD = 0.29               # source or drain region that holds one contact column
+HEAD = 0.5              # gate poly beyond the diffusion where a contact sits
+ENDCAP = 0.13
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+    def label(self, metal, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABELS[metal])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def place(self, other, x=0.0, y=0.0, rotation=0, mirror=False):
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(other.cell.cell_index(), trans))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """As many cuts as fit in the box, centred."""
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        left = nm((x0 + x1 - (nx - 1) * pitch - size) / 2) / 1000
+        bottom = nm((y0 + y1 - (ny - 1) * pitch - size) / 2) / 1000
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+
+    def via(self, x, y, low, high, width=0.0, height=0.0):
+        """Cuts from metal low to metal high, centred on (x, y), over at least width x height."""
+        levels = METALS[METALS.index(low):METALS.index(high) + 1]
+        for below, above in zip(levels, levels[1:]):
+            cut, size, space, under, over = CUTS[(below, above)]
+            span_x, span_y = max(width, size), max(height, size)
+            self.cuts(cut, x - span_x / 2, y - span_y / 2, x + span_x / 2, y + span_y / 2, size, space)
+            for metal, (least, opposite) in ((below, under), (above, over)):
+                half_x = max(span_x / 2 + least, PAD[metal] / 2)
+                half_y = max(span_y / 2 + opposite, PAD[metal] / 2, MIN_AREA.get(metal, 0) / (4 * half_x))
+                half_y = math.ceil(half_y * 200 - 1e-6) / 200
+                self.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def wire(self, metal, points, width):
+        """A path of horizontal and vertical pieces, each end squared off by half the width."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.rect(metal, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+# Devices
+
+class Row:
+    """Where a finger row put its strips, gates and contact heads."""
+
+    def __init__(self, **fields):
+        self.__dict__.update(fields)
+
+
+def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), bottom=(), tie=None):
+    """Fingers of width w and length l from (x0, y0), gates vertical, with a contact column on every strip.
+
+    gates names each finger's net and strips each source or drain (one more); a gate named "dummy" is tied to its
+    outer strip, whose net must equal its inner one. Gates of the nets in top or bottom get a contact head there,
+    joined by a local interconnect bar for each net.
+    """
+    assert len(strips) == len(gates) + 1
+    pitch = pitch or l + SD
+    xs = [x0 + SD / 2 + i * pitch for i in range(len(strips))]
+    xg = [(a + b) / 2 for a, b in zip(xs, xs[1:])]
+    x1, y1 = xs[-1] + SD / 2, y0 + w
+    canvas.rect("diff", x0, y0, x1, y1)
+    canvas.rect("psdm" if kind.startswith("p") else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind == "plvt":
+        canvas.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    # dummy ties go to the side where the neighbouring gate has no head
+    sides = {"top": set(top), "bottom": set(bottom)}
+    dummies = [j for j, net in enumerate(gates) if net == "dummy"]
+    if dummies:
+        active = [net for net in gates if net != "dummy"]
+        tie = tie or ("bottom" if active[0] in sides["top"] else "top")
+    heads = {"top": [], "bottom": []}
+    for j, net in enumerate(gates):
+        for side in heads:
+            if net in sides[side] or (net == "dummy" and side == tie):
+                heads[side].append(j)
+
+    # gates and their heads
+    levels = {"top": y1 + 0.25, "bottom": y0 - 0.42}
+    for j, x in enumerate(xg):
+        low = y0 - (HEAD if j in heads["bottom"] else ENDCAP)
+        high = y1 + (HEAD if j in heads["top"] else ENDCAP)
+        canvas.rect("poly", x - l / 2, low, x + l / 2, high)
+        for side, level in levels.items():
+            if j not in heads[side]:
+                continue
+            half = max(l / 2, CONTACT / 2 + 0.05)
+            canvas.rect("poly", x - half, level - 0.08, x + half, level + CONTACT + 0.08)
+            canvas.rect("licon", x - CONTACT / 2, level, x + CONTACT / 2, level + CONTACT)
+
+    # one nitride cut along each side's heads
+    for side, level in levels.items():
+        if heads[side]:
+            places = [xg[j] for j in heads[side]]
+            canvas.rect("npc", min(places) - 0.185, level - 0.1, max(places) + 0.185, level + CONTACT + 0.1)
+
+    # one bar for each net's heads on a side
+    bars = {}
+    for side, level in levels.items():
+        nets = {}
+        for j in heads[side]:
+            nets.setdefault(gates[j], []).append(xg[j])
+        spans = []
+        for net, places in nets.items():
+            left, right = min(places) - 0.165, max(places) + 0.165
+            if net == "dummy":
+                continue
+            canvas.rect("li", left, level - 0.03, right, level + CONTACT + 0.03)
+            bars[(side, net)] = (left, level - 0.03, right, level + CONTACT + 0.03)
+            spans.append((left, right))
+        spans.sort()
+        assert all(a[1] + 0.17 <= b[0] for a, b in zip(spans, spans[1:])), "gate bars overlap"
+
+    # contacts on every strip
+    count = int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1
+    first = y0 + (w - (count - 1) * 0.34 - CONTACT) / 2
+    li_low, li_high = first - 0.08, first + (count - 1) * 0.34 + CONTACT + 0.08
+    for x in xs:
+        for k in range(count):
+            canvas.rect("licon", x - CONTACT / 2, first + k * 0.34, x + CONTACT / 2, first + k * 0.34 + CONTACT)
+        canvas.rect("li", x - CONTACT / 2, li_low, x + CONTACT / 2, li_high)
+        mcons = int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1
+        bottom_mcon = (li_low + li_high - (mcons - 1) * 0.36 - 0.17) / 2
+        for k in range(mcons):
+            canvas.rect("mcon", x - 0.085, bottom_mcon + k * 0.36, x + 0.085, bottom_mcon + k * 0.36 + 0.17)
+        canvas.rect("m1", x - 0.13, bottom_mcon - 0.06, x + 0.13, bottom_mcon + (mcons - 1) * 0.36 + 0.17 + 0.06)
+
+    # dummy ties: the outer strip's contact bar reaches round to the dummy's head
+    for j in dummies:
+        outer = 0 if j == 0 else len(strips) - 1
+        assert strips[outer] == strips[outer - 1 if outer else 1], "a dummy must sit between strips of one net"
+        level = levels[tie]
+        xa, xb = sorted((xs[outer], xg[j]))
+        canvas.rect("li", xa - 0.165, level - 0.03, xb + 0.165, level + CONTACT + 0.03)
+        if tie == "top":
+            canvas.rect("li", xs[outer] - 0.085, li_high - 0.1, xs[outer] + 0.085, level + CONTACT + 0.03)
+        else:
+            canvas.rect("li", xs[outer] - 0.085, level - 0.03, xs[outer] + 0.085, li_low + 0.1)
+    return Row(xs=xs, xg=xg, gates=gates, strips=strips, box=(x0, y0, x1, y1), bars=bars, levels=levels, heads=heads,
+               m1_low=bottom_mcon - 0.06, m1_high=bottom_mcon + (mcons - 1) * 0.36 + 0.17 + 0.06)
+
+
+RES_HEAD = 2.08
+
+
+def res_implants(canvas, x0, y0, x1, y1):
+    """The implants and marker of res_high_po over the box of one or more resistors' poly."""
+    canvas.rect("rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    canvas.rect("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    canvas.rect("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+
+
+def res_unit(layout, name, w, l):
+    """A straight res_high_po from (0, 0) upwards, contact heads below 0 and above l, metal 1 on each head.
+
+    Its implants are left to the caller, which covers a group of units with res_implants.
+    """
+    canvas = Canvas(layout, name)
+    head = RES_HEAD
+    canvas.rect("poly", -w / 2, -head, w / 2, l + head)
+    canvas.rect("polyres", -w / 2, 0, w / 2, l)
+    slots = max(1, int((w - 0.35) / 0.71 + 1e-6) + 1)
+    for bottom, top in ((-head, 0.0), (l, l + head)):
+        inner = top if bottom < 0 else bottom
+        for k in range(slots):
+            x = (k - (slots - 1) / 2) * 0.71
+            canvas.rect("licon", x - 0.095, bottom + 0.08 if bottom < 0 else bottom, x + 0.095, top if bottom < 0 else top - 0.08)
+        li = (bottom, inner + 0.08) if bottom < 0 else (inner - 0.08, top)
+        canvas.rect("li", -w / 2, li[0], w / 2, li[1])
+        m1 = (bottom + 0.03, inner - 0.055) if bottom < 0 else (inner + 0.055, top - 0.03)
+        canvas.rect("m1", -w / 2, m1[0], w / 2, m1[1])
+        canvas.cuts("mcon", -w / 2 + 0.06, m1[0] + 0.06, w / 2 - 0.06, m1[1] - 0.06, 0.17, 0.19)
+    canvas.terminals = {"low": (0.0, -head / 2), "high": (0.0, l + head / 2)}
+    canvas.size = (w, l, head)
+    return canvas
+
+
+def mim_unit(layout, name, w, l):
+    """cap_mim_m3_1 with its top plate on metal 4 and a metal 3 bottom plate 0.5 um wider all round."""
+    canvas = Canvas(layout, name)
+    canvas.rect("m3", -0.5, -0.5, w + 0.5, l + 0.5)
+    canvas.rect("capm", 0, 0, w, l)
+    canvas.cuts("via3", 0.2, 0.2, w - 0.2, l - 0.2, 0.2, 0.6)
+    canvas.rect("m4", 0.1, 0.1, w - 0.1, l - 0.1)
+    return canvas
+
+
+def ring(canvas, x0, y0, x1, y1, kind, width=0.29):
+    """A tap ring whose outer edge is the box: n taps (in a well the caller draws) or p taps, with metal 1 over it."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    inner = (x0 + width, y0 + width, x1 - width, y1 - width)
+    for box in ((x0, y0, x1, inner[1]), (x0, inner[3], x1, y1), (x0, y0, inner[0], y1), (inner[2], y0, x1, y1)):
+        canvas.rect("tap", *box)
+        canvas.rect("li", *box)
+        canvas.rect("m1", *box)
+    canvas.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, inner[1] + 0.125)
+    canvas.rect(implant, x0 - 0.125, inner[3] - 0.125, x1 + 0.125, y1 + 0.125)
+    canvas.rect(implant, x0 - 0.125, y0 - 0.125, inner[0] + 0.125, y1 + 0.125)
+    canvas.rect(implant, inner[2] - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    middle = width / 2
+    for xa, ya, xb, yb in ((x0 + 0.5, y0 + middle, x1 - 0.5, y0 + middle), (x0 + 0.5, y1 - middle, x1 - 0.5, y1 - middle),
+                           (x0 + middle, y0 + 0.5, x0 + middle, y1 - 0.5), (x1 - middle, y0 + 0.5, x1 - middle, y1 - 0.5)):
+        canvas.cuts("licon", xa - 0.085, ya - 0.085, xb + 0.085, yb + 0.085, CONTACT, 0.34)
+        canvas.cuts("mcon", xa - 0.085, ya - 0.085, xb + 0.085, yb + 0.085, 0.17, 0.34)
+
+
+# Comparator: preamplifier, cascodes and loads, then the StrongARM, latch and output buffer
+
+ROW_GAP = 1.6           # diffusion to diffusion between stacked finger rows
+RING_CLEAR = 1.0        # finger row to the inner edge of its tap ring
+GRID = 0.82             # column pitch of the logic rows; the n row sits half a pitch over
+TRACK = 0.5             # channel track pitch
+
+
+def buses(y0, w, count):
+    """Centres and height of count metal 2 buses across a finger row of width w."""
+    height = (w - 0.6 - 0.4 * (count - 1)) / count
+    return [y0 + 0.3 + height / 2 + k * (height + 0.4) for k in range(count)], height
+
+
+def strap(c, row, side, net, x_end):
+    """Metal 1 over a gate bar, carried to x_end; returns the strap's centre line."""
+    left, bottom, right, top = row.bars[(side, net)]
+    centre = (bottom + top) / 2
+    c.cuts("mcon", left + 0.08, bottom, right - 0.08, top, 0.17, 0.33)
+    c.rect("m1", min(left, x_end - 0.13), bottom, max(right, x_end + 0.13), top)
+    return centre
+
+
+def tie_strips(c, row, nets, centres, height):
+    """A via column on each strip, in the bus of the strip's net."""
+    for x, net in zip(row.xs, row.strips):
+        if net in nets:
+            c.via(x, centres[nets.index(net)], "m1", "m2", height=height - 0.2)
+
+
+def preamp(c, x0, y0):
+    """Tail and input pair rows in their n-well, with the two cascodes to the right. Returns connection points."""
+    pair, tail, cascode = SIZES["pair"], SIZES["tail"], SIZES["cascode"]
+    assert pair["fingers"] % 4 == 0 and tail["fingers"] % 2 == 0
+    groups = pair["fingers"] // 4
+    step = pair["w"] + ROW_GAP
+
+    # input pair: two rows, ABBA then BAAB
+    patterns = [(["inp", "inn", "inn", "inp"], ["d1", "tail", "d2", "tail"], y0 + step),
+                (["inn", "inp", "inp", "inn"], ["d2", "tail", "d1", "tail"], y0)]
+    rows = []
+    for gate_group, strip_group, y in patterns:
+        gates = ["dummy"] + gate_group * groups + ["dummy"]
+        active = strip_group * groups + strip_group[:1]
+        rows.append(mos_row(c, x0, y, "plvt", pair["w"], pair["l"], gates, active[:1] + active + active[-1:],
+                            top=["inn"], bottom=["inp"]))
+
+    # tail: the ib diode in the middle of the tail units
+    units = tail["units"]
+    strips = ["vdd"]
+    for net in ["tail"] * (units // 2) + ["ib"] + ["tail"] * (units - units // 2):
+        strips += [net, "vdd"] * (tail["fingers"] // 2)
+    gates = ["dummy"] + ["ib"] * (len(strips) - 1) + ["dummy"]
+    top_row = mos_row(c, x0, y0 + 2 * step, "pfet", tail["w"], tail["l"], gates, ["vdd"] + strips + ["vdd"], top=["ib"])
+
+    # n-well and its tap ring (vdd)
+    right = max(row.box[2] for row in rows + [top_row])
+    ring_box = (x0 - RING_CLEAR - 0.29, y0 - RING_CLEAR - 0.29, right + RING_CLEAR + 0.29, top_row.box[3] + RING_CLEAR + 0.29)
+    ring(c, *ring_box, "n")
+    c.rect("nwell", ring_box[0] - 0.18, ring_box[1] - 0.18, ring_box[2] + 0.18, ring_box[3] + 0.18)
+
+    # verticals on metal 3: gates on the left, drains and tail on the right
+    left = {"inn": ring_box[0] - 0.9, "inp": ring_box[0] - 1.7, "ib": ring_box[0] - 2.5}
+    east = {"d1": ring_box[2] + 0.9, "tail": ring_box[2] + 1.7, "d2": ring_box[2] + 2.5}
+    spans = {net: [] for net in [*left, *east]}
+
+    # pair rows: buses d2, tail, d1 from the bottom; gate straps out to the left
+    for row in rows:
+        centres, height = buses(row.box[1], pair["w"], 3)
+        nets = ["d2", "tail", "d1"]
+        tie_strips(c, row, nets, centres, height)
+        for net, y in zip(nets, centres):
+            c.rect("m2", row.xs[0] - 0.25, y - height / 2, east[net] + 0.25, y + height / 2)
+            c.via(east[net], y, "m2", "m3", height=height - 0.2)
+            spans[net].append(y)
+        for side, net in (("top", "inn"), ("bottom", "inp")):
+            y = strap(c, row, side, net, x0 - 0.5)
+            c.via(x0 - 0.5, y, "m1", "m2")
+            c.rect("m2", left[net] - 0.13, y - 0.15, x0 - 0.37, y + 0.15)
+            c.via(left[net], y, "m2", "m3")
+            spans[net].append(y)
+
+    # tail row: buses ib, tail, vdd; vdd drops onto the ring at both sides
+    centres, height = buses(top_row.box[1], tail["w"], 3)
+    nets = ["ib", "tail", "vdd"]
+    tie_strips(c, top_row, nets, centres, height)
+    y_ib, y_tail, y_vdd = centres
+    c.rect("m2", left["ib"] - 0.25, y_ib - height / 2, top_row.xs[-1] + 0.25, y_ib + height / 2)
+    c.via(left["ib"], y_ib, "m2", "m3", height=height - 0.2)
+    c.rect("m2", top_row.xs[0] - 0.25, y_tail - height / 2, east["tail"] + 0.25, y_tail + height / 2)
+    c.via(east["tail"], y_tail, "m2", "m3", height=height - 0.2)
+    c.rect("m2", ring_box[0], y_vdd - height / 2, ring_box[2], y_vdd + height / 2)
+    for x in (ring_box[0] + 0.145, ring_box[2] - 0.145):
+        c.via(x, y_vdd, "m1", "m2", height=height - 0.2)
+    spans["ib"].append(y_ib)
+    spans["tail"].append(y_tail)
+    y = strap(c, top_row, "top", "ib", x0 - 0.5)
+    c.via(x0 - 0.5, y, "m1", "m2")
+    c.rect("m2", left["ib"] - 0.13, y - 0.15, x0 - 0.37, y + 0.15)
+    c.via(left["ib"], y, "m2", "m3")
+    spans["ib"].append(y)
+
+    # cascodes, each in its own n-well tied to its source: d2 below, d1 above
+    xc = east["d2"] + 2.0 + RING_CLEAR
+    points = {}
+    y_low = ring_box[1] + 0.3
+    for source, drain in (("d2", "outp"), ("d1", "outn")):
+        box, row, y_source, y_drain, y_gate = cascode_cell(c, xc, y_low + 0.18 + 0.29 + RING_CLEAR, source, drain)
+        c.rect("m2", east[source] - 0.25, y_source - 0.5, row.xs[0], y_source + 0.5)
+        c.via(east[source], y_source, "m2", "m3", height=0.8)
+        spans[source].append(y_source)
+        points[drain] = y_drain
+        points["gate_" + source] = y_gate
+        y_low = box[3] + 0.18 + 1.27 + 0.18
+        cascode_box = box
+
+    for net, x in [*left.items(), *east.items()]:
+        c.rect("m3", x - 0.25, min(spans[net]) - 0.25, x + 0.25, max(spans[net]) + 0.25)
+    return Row(ring=ring_box, left=left, east=east, spans=spans, cascode_right=cascode_box[2], points=points,
+               top=top_row, rows=rows)
+
+
+def cascode_cell(c, x0, y0, source, drain):
+    """One cascode in its own n-well, tap ring on its source; buses source (upper) and drain (lower).
+
+    Returns the well's box, the row, the source and drain bus centres, and the gate strap's centre.
+    """
+    size = SIZES["cascode"]
+    strips = [source if k % 2 == 0 else drain for k in range(size["fingers"] + 1)]
+    row = mos_row(c, x0, y0, "plvt", size["w"], size["l"], ["vss"] * size["fingers"], strips, bottom=["vss"])
+    centres, height = buses(y0, size["w"], 2)
+    tie_strips(c, row, [drain, source], centres, height)
+    ring_box = (x0 - RING_CLEAR - 0.29, y0 - RING_CLEAR - 0.29, row.box[2] + RING_CLEAR + 0.29, row.box[3] + 0.45 + 0.29)
+    ring(c, *ring_box, "n")
+    well = (ring_box[0] - 0.18, ring_box[1] - 0.18, ring_box[2] + 0.18, ring_box[3] + 0.18)
+    c.rect("nwell", *well)
+    y_drain, y_source = centres
+    c.rect("m2", ring_box[0], y_source - height / 2, row.xs[-1] + 0.25, y_source + height / 2)
+    c.via(ring_box[0] + 0.145, y_source, "m1", "m2", height=height - 0.2)
+    c.rect("m2", row.xs[0] - 0.25, y_drain - height / 2, ring_box[2] + 0.6, y_drain + height / 2)
+    y_gate = strap(c, row, "bottom", "vss", row.box[2] + 0.5)
+    c.via(row.box[2] + 0.5, y_gate, "m1", "m2")
+    c.rect("m2", row.box[2] + 0.37, y_gate - 0.15, ring_box[2] + 0.6, y_gate + 0.15)
+    return well, row, y_source, y_drain, y_gate
+
+
+# StrongARM, NOR latch and output buffer: a p row over a channel of metal 2 tracks over an n row
+# vss shields keep each differential pair of tracks between equal neighbours
+TRACKS = ["shield", "pp", "pn", "shield", "x1", "x2", "shield", "sq", "sqb", "shield", "clk", "clkb", "lq", "lb", "lqb", "out"]
+BUSES = {"x1": 0.55, "x2": 1.35, "ts": 2.45}     # metal 2 over the StrongARM's p devices, above the row's base
+
+
+def logic_devices():
+    """Each logic device: (row, x of its first strip in um, size, gates, strips, strip pitch, gate bars' columns).
+
+    Columns count in GRID from the row's origin (the n row's lie half a pitch over), and a strip whose net has a track
+    must sit on one. The StrongARM sits symmetric about 10.5 GRID: its pair as two islands, A B and B A, with dummy
+    poly at their ends, and its n devices as one island, x1 vss sqb vss sq vss x2. Free columns keep the columns of
+    sq and sqb away from those of the clocks and the latch's outputs.
+    """
+    pair = SIZES["sa_pair"]
+    assert SIZES["sa_clock_p"]["w"] == SIZES["sa_tail"]["w"] and pair["fingers"] == 2
+    assert SIZES["sa_reset"] == SIZES["sa_cross_n"]
+    pitch = pair["l"] + SD
+    span = 2 * (2 * pitch + SD) + 2 * 0.075 + pair["l"]
+    island = 10.5 * GRID - span / 2 + SD / 2
+    second = island + 2 * pitch + SD + 2 * 0.075 + pair["l"]
+    return [
+        ("p", 0.0, SIZES["sa_tail"], ["clk", "clkb", "clkb"], ["clkb", "vdd", "ts", "vdd"], 0.52, {"clk": -1, "clkb": 2}),
+        ("p", 5 * GRID, SIZES["sa_cross_p"], ["sq"], ["sqb", "x1"], GRID, {"sq": 4}),
+        ("p", island, pair, ["pp", "pn"], ["x1", "ts", "x2"], pitch, {"pp": 8, "pn": 10}),
+        ("p", second, pair, ["pn", "pp"], ["x2", "ts", "x1"], pitch, {"pn": 11, "pp": 13}),
+        ("p", 15 * GRID, SIZES["sa_cross_p"], ["sqb"], ["x2", "sq"], GRID, {"sqb": 17}),
+        ("p", 20 * GRID, SIZES["latch_p"], ["sqb", "lb"], ["vdd", "p1", "lq"], GRID, {"sqb": 19, "lb": 23}),
+        ("p", 27 * GRID, SIZES["latch_p"], ["sq", "lq"], ["vdd", "p2", "lb"], GRID, {"sq": 26, "lq": 30}),
+        ("p", 32 * GRID, SIZES["buffer_p"], ["lq"], ["vdd", "lqb"], GRID, {"lq": 31}),
+        ("p", 35 * GRID, SIZES["driver_p"], ["lqb"], ["vdd", "out"], GRID, {"lqb": 34}),
+        ("n", 0.5 * GRID, SIZES["sa_clock_n"], ["clk"], ["clkb", "vss"], GRID, {"clk": -1}),
+        ("n", 7.5 * GRID, SIZES["sa_reset"], ["clkb", "clkb", "sq", "sqb", "clkb", "clkb"],
+         ["x1", "vss", "sqb", "vss", "sq", "vss", "x2"], GRID, {"clkb": (6, 14), "sq": 8, "sqb": 12}),
+        ("n", 20.5 * GRID, SIZES["latch_n"], ["sqb", "lb"], ["lq", "vss", "lq"], GRID, {"sqb": 18, "lb": 23}),
+        ("n", 27.5 * GRID, SIZES["latch_n"], ["sq", "lq"], ["lb", "vss", "lb"], GRID, {"sq": 25, "lq": 30}),
+        ("n", 32.5 * GRID, SIZES["buffer_n"], ["lq"], ["vss", "lqb"], GRID, {"lq": 31}),
+        ("n", 35.5 * GRID, SIZES["driver_n"], ["lqb"], ["vss", "out"], GRID, {"lqb": 34}),
+    ]
+
+
+def logic(c, x0, y_rail):
+    """The logic rows from x0, the vdd rail's centre at y_rail. Returns the tracks' centres and the rails."""
+    devices = logic_devices()
+    tallest_p = max(size["w"] for kind, _, size, *_ in devices if kind == "p")
+    tallest_n = max(size["w"] for kind, _, size, *_ in devices if kind == "n")
+    y_p = y_rail - 0.7 - tallest_p
+    track = {net: y_p - 1.0 - k * TRACK for k, net in enumerate(TRACKS) if net != "shield"}
+    shields = [y_p - 1.0 - k * TRACK for k, net in enumerate(TRACKS) if net == "shield"]
+    y_n = y_p - 1.0 - len(TRACKS) * TRACK
+    y_vss = y_n - tallest_n - 0.7
+    columns = []                      # (x, net, y where the column starts)
+    bus_ends = {}
+    pair_rows = []
+
+    for kind, x_first, size, gates, strips, pitch, jogs in devices:
+        offset = 0.0 if kind == "p" else GRID / 2
+        y0 = y_p if kind == "p" else y_n - size["w"]
+        heads = "bottom" if kind == "p" else "top"
+        # the n island's clock gates take their bar on the far side, under the drains' columns
+        far = {"clkb"} if kind == "n" and len(gates) > 2 else set()
+        sides = {heads: [net for net in gates if net not in far], ("top" if kind == "p" else "bottom"): far}
+        row = mos_row(c, x0 + x_first - SD / 2, y0, "pfet" if kind == "p" else "nfet", size["w"], size["l"], gates, strips,
+                      pitch=pitch, top=sides.get("top", ()), bottom=sides.get("bottom", ()))
+        if "pp" in gates:
+            pair_rows.append(row)
+        supply = "vdd" if kind == "p" else "vss"
+        for x, net in zip(row.xs, strips):
+            if net == supply:
+                reach = y_rail if kind == "p" else y_vss
+                c.rect("m1", x - 0.13, min(reach, row.m1_low), x + 0.13, max(reach, row.m1_high))
+            if kind == "p" and net in BUSES:
+                c.via(x, y_p + BUSES[net], "m1", "m2")
+                bus_ends.setdefault(net, []).append(x)
+            # the pair's strips reach x1 and x2 through the buses only
+            if net in track and "pp" not in gates:
+                column = (x - x0 - offset) / GRID
+                assert abs(column - round(column)) < 1e-6, f"a {net} strip is off its column grid"
+                columns.append((x, net, row.m1_low if kind == "p" else row.m1_high))
+        for net, reach in jogs.items():
+            side = heads if (heads, net) in row.bars else ("top" if heads == "bottom" else "bottom")
+            left, bottom, right, top = row.bars[(side, net)]
+            for column in reach if isinstance(reach, tuple) else (reach,):
+                x = x0 + offset + column * GRID
+                left, right = min(left, x - 0.165), max(right, x + 0.165)
+                c.rect("mcon", x - 0.085, (bottom + top) / 2 - 0.085, x + 0.085, (bottom + top) / 2 + 0.085)
+                columns.append((x, net, (bottom + top) / 2 + (0.145 if kind == "p" else -0.145)))
+            c.rect("li", left, bottom, right, top)
+
+    # the StrongARM pair's dummy poly, one between the islands and one at each outer end, tied up to the vdd rail
+    pair = SIZES["sa_pair"]
+    level = y_p + pair["w"] + 0.35
+    for x in {round(edge, 3) for row in pair_rows for edge in (row.box[0] - 0.075 - pair["l"] / 2, row.box[2] + 0.075 + pair["l"] / 2)}:
+        c.rect("poly", x - pair["l"] / 2, y_p - ENDCAP, x + pair["l"] / 2, level + CONTACT + 0.08)
+        c.rect("licon", x - CONTACT / 2, level, x + CONTACT / 2, level + CONTACT)
+        c.rect("npc", x - 0.185, level - 0.1, x + 0.185, level + CONTACT + 0.1)
+        c.rect("li", x - 0.125, level - 0.08, x + 0.125, y_rail)
+
+    # buses over the StrongARM's p devices; ts runs on over both cross-coupled drains alike
+    bus_ends["ts"].append(max(bus_ends["x2"]) + GRID)
+    for net, xs in bus_ends.items():
+        c.rect("m2", min(xs) - 0.13, y_p + BUSES[net] - 0.2, max(xs) + 0.13, y_p + BUSES[net] + 0.2)
+
+    # metal 1 columns into the channel, metal 2 tracks along it
+    extent = {}
+    for x, net, start in columns:
+        y = track[net]
+        c.rect("m1", x - 0.13, min(start, y - 0.16), x + 0.13, max(start, y + 0.16))
+        c.via(x, y, "m1", "m2")
+        extent.setdefault(net, []).append(x)
+    taken = sorted({(round(x, 3), net) for x, net, _ in columns})
+    clashes = [(a, b) for a, b in zip(taken, taken[1:]) if b[0] - a[0] < 0.4]
+    assert not clashes, f"logic columns collide: {clashes}"
+
+    # rails: n taps (vdd) over the p row, p taps (vss) under the n row
+    x_right = max(x for x, *_ in columns) + 1.0
+    for y, kind in ((y_rail, "n"), (y_vss, "p")):
+        c.rect("tap", x0 - 1.5, y - 0.145, x_right, y + 0.145)
+        c.rect("nsdm" if kind == "n" else "psdm", x0 - 1.625, y - 0.27, x_right + 0.125, y + 0.27)
+        c.rect("li", x0 - 1.5, y - 0.145, x_right, y + 0.145)
+        c.rect("m1", x0 - 1.5, y - 0.3, x_right, y + 0.3)
+        c.cuts("licon", x0 - 1.3, y - 0.085, x_right - 0.2, y + 0.085, CONTACT, 0.34)
+        c.cuts("mcon", x0 - 1.3, y - 0.085, x_right - 0.2, y + 0.085, 0.17, 0.34)
+    c.rect("nwell", x0 - 1.8, y_p - 0.6, x_right + 0.3, y_rail + 0.33)
+
+    # shields: from the first column to the last, down to the vss rail at the left end
+    x_shield = x0 - 1.3
+    for y in shields:
+        c.rect("m2", x_shield - 0.13, y - 0.16, x_right - 0.6, y + 0.16)
+        c.via(x_shield, y, "m1", "m2")
+    c.rect("m1", x_shield - 0.13, y_vss, x_shield + 0.13, shields[0] + 0.16)
+    return Row(track=track, extent=extent, y_vss=y_vss, y_rail=y_rail, right=x_right, height=TRACK)
+
+
+def track_line(c, logic_row, net, x_from, x_to):
+    y = logic_row.track[net]
+    c.rect("m2", x_from, y - 0.16, x_to, y + 0.16)
+
+
+def comparator(layout):
+    """One comparator cell, origin at the lower left corner of its guard ring. Its points say where to connect."""
+    c = Canvas(layout, "fujim_cmp")
+    load = SIZES["load"]
+
+    # loads at the bottom, preamplifier and cascodes above them
+    y_loads = 1.0 + 2 * load["w"] + 0.6
+    pre = preamp(c, 5.5, y_loads + 2.5 + RING_CLEAR + 0.29 + 0.18)
+    east = pre.cascode_right + 0.9
+    x_vss, x_outn, x_outp = east, east + 0.8, east + 1.6
+
+    # logic beside the cascodes, its vdd rail in line with the preamplifier's ring
+    y_rail = pre.ring[3] - 0.145
+    logic_x = x_outp + 4.5
+    lg = logic(c, logic_x, y_rail)
+    c.rect("m1", pre.ring[2] - 0.29, y_rail - 0.3, logic_x - 1.5, y_rail + 0.3)
+
+    # loads: horizontal res_high_po, outn above outp, the drain end under the cascodes
+    unit = res_unit(layout, "load_unit", load["w"], load["l"])
+    x_body = x_outp + 0.5
+    y_outn = y_loads - load["w"] / 2
+    y_outp = y_outn - load["w"] - 0.6
+    for y in (y_outn, y_outp):
+        c.place(unit, x_body, y, rotation=270)
+    res_implants(c, x_body - RES_HEAD, y_outp - load["w"] / 2, x_body + load["l"] + RES_HEAD, y_outn + load["w"] / 2)
+    x_far = x_body + load["l"] + RES_HEAD
+
+    # cascode outputs down to the loads and across to the logic
+    spans = {}
+    for net, x, y_load, track in (("outn", x_outn, y_outn, "pn"), ("outp", x_outp, y_outp, "pp")):
+        y_drain = pre.points[net]
+        c.rect("m2", pre.cascode_right - 1.0, y_drain - 1.0, x + 0.25, y_drain + 1.0)
+        c.via(x, y_drain, "m2", "m3", height=1.6)
+        c.via(x, y_load, "m1", "m3", height=1.2)
+        c.via(x, lg.track[track], "m2", "m3")
+        c.rect("m3", x - 0.25, y_load - 0.6, x + 0.25, max(y_drain + 0.8, lg.track[track] + 0.25))
+        spans[track] = [x - 0.25, max(lg.extent[track]) + 0.2]
+
+    # ring: p taps (vss) round the whole comparator
+    right = max(lg.right + 3.0, x_far + 1.0)
+    top = y_rail + 1.2
+    ring(c, 0.0, 0.0, right, top, "p")
+
+    # cascode gates to the ring
+    for source in ("d1", "d2"):
+        y = pre.points["gate_" + source]
+        c.rect("m2", pre.cascode_right - 1.0, y - 0.15, x_vss + 0.25, y + 0.15)
+        c.via(x_vss, y, "m2", "m3")
+    c.rect("m3", x_vss - 0.25, 0.0, x_vss + 0.25, pre.points["gate_d1"] + 0.25)
+    c.via(x_vss, 0.145, "m1", "m3")
+
+    # far ends of the loads and the logic's vss rail to the ring
+    for y in (y_outn, y_outp):
+        c.rect("m1", x_far - 0.5, y - 0.5, right, y + 0.5)
+    c.rect("m1", lg.right - 0.6, 0.0, lg.right, lg.y_vss)
+
+    # logic tracks that leave the cell: the clock and the output, each to a metal 3 pad on the right
+    for net, x in (("clk", lg.right + 0.6), ("out", lg.right + 1.6)):
+        track_line(c, lg, net, min(lg.extent[net]) - 0.2, x + 0.25)
+        c.via(x, lg.track[net], "m2", "m3")
+    for net, xs in lg.extent.items():
+        if net not in ("pp", "pn", "clk", "out"):
+            spans[net] = [min(xs) - 0.2, max(xs) + 0.2]
+
+    # each differential pair of tracks drawn to one length, the shorter one lengthened at its right end
+    for a, b in (("pp", "pn"), ("x1", "x2"), ("sq", "sqb")):
+        length = max(spans[a][1] - spans[a][0], spans[b][1] - spans[b][0])
+        for net in (a, b):
+            spans[net][1] = spans[net][0] + length
+    for net, (left, right_end) in spans.items():
+        track_line(c, lg, net, left, right_end)
+
+    c.points = {
+        "inp": (pre.left["inp"], max(pre.spans["inp"])), "inn": (pre.left["inn"], max(pre.spans["inn"])),
+        "ib": (pre.left["ib"], max(pre.spans["ib"])), "clk": (lg.right + 0.6, lg.track["clk"]),
+        "out": (lg.right + 1.6, lg.track["out"]), "vdd": (pre.ring[0] + 1.5, pre.ring[1] + 0.145), "vss": (0.145, 3.0),
+    }
+    c.size = (right, top)
+    return c
+
+
+# Ladder and tap capacitors
+
+def ladder(layout):
+    """The ladder's units side by side (each lying along x), a dummy at each end, in a p tap ring (vss).
+
+    Unit k (from 1, counted from vss) has node k on its right head if k is odd, on its left head if even.
+    Returns the cell with the points of its taps, vss and vref.
+    """
+    size, count = SIZES["ladder_unit"], SIZES["ladder_units"]
+    c = Canvas(layout, "fujim_ladder")
+    unit = res_unit(layout, "ladder_unit", size["w"], size["l"])
+    pitch = size["w"] + 0.4
+    x_body = 0.29 + RING_CLEAR + RES_HEAD
+    y_first = 0.29 + RING_CLEAR + size["w"] / 2
+    x_left, x_right = x_body - RES_HEAD / 2, x_body + size["l"] + RES_HEAD / 2
+    centres = [y_first + k * pitch for k in range(count + 2)]
+    for y in centres:
+        c.place(unit, x_body, y, rotation=270)
+    res_implants(c, x_body - RES_HEAD, centres[0] - size["w"] / 2, x_body + size["l"] + RES_HEAD, centres[-1] + size["w"] / 2)
+
+    # series chain: node k joins units k and k+1 on the right for odd k, on the left for even k
+    def join(k, x):
+        c.rect("m1", x - RES_HEAD / 2 + 0.03, centres[k] - size["w"] / 2, x + RES_HEAD / 2 - 0.03, centres[k + 1] + size["w"] / 2)
+
+    for k in range(1, count):
+        join(k, x_right if k % 2 else x_left)
+    join(0, x_left)                                  # dummy below unit 1: vss
+    join(count, x_left if count % 2 == 0 else x_right)  # dummy above the last unit: vref
+    for k in (0, count + 1):                          # each dummy shorted end to end
+        c.rect("m1", x_left, centres[k] - size["w"] / 2 + 0.03, x_right, centres[k] + size["w"] / 2 - 0.03)
+
+    width = x_body + size["l"] + RES_HEAD + RING_CLEAR + 0.29
+    height = centres[-1] + size["w"] / 2 + RING_CLEAR + 0.29
+    ring(c, 0.0, 0.0, width, height, "p")
+    c.rect("m1", 0.0, centres[0] - 0.4, x_left, centres[0] + 0.4)     # vss end to the ring
+
+    def node(k):
+        return (x_right if k % 2 else x_left), (centres[k] + centres[k + 1]) / 2
+
+    c.points = {net: node(k) for net, k in SIZES["ladder_taps"].items()}
+    c.points["vref"] = node(count)
+    c.points["vss"] = (width - 0.145, height / 2)
+    c.size = (width, height)
+    return c
+
+
+def tap_caps(layout):
+    """Tap capacitors on a 3 x 3 grid over one metal 3 bottom plate (vss); the rightmost column faces the ladder.
+
+        vrp vrp vrp
+        vrp vrn vrn
+        vrn vrn vcm
+    """
+    tap, vcm = SIZES["tap_cap"], SIZES["vcm_cap"]
+    assert tap["count"] == 4
+    c = Canvas(layout, "fujim_caps")
+    unit = mim_unit(layout, "tap_cap_unit", tap["w"], tap["l"])
+    small = mim_unit(layout, "vcm_cap_unit", vcm["w"], vcm["l"])
+    pitch_x, pitch_y = tap["w"] + 2.0, tap["l"] + 2.0
+    grid = {(0, 2): "vrp", (1, 2): "vrp", (2, 2): "vrp", (0, 1): "vrp", (1, 1): "vrn", (2, 1): "vrn",
+            (0, 0): "vrn", (1, 0): "vrn", (2, 0): "vcm"}
+    for (i, j), net in grid.items():
+        if net == "vcm":
+            c.place(small, i * pitch_x + tap["w"] - vcm["w"], j * pitch_y + (tap["l"] - vcm["l"]) / 2)
+        else:
+            c.place(unit, i * pitch_x, j * pitch_y)
+    c.rect("m3", -0.5, -0.5, 3 * pitch_x - 1.5, 3 * pitch_y - 1.5)
+
+    # top plates of a net joined on metal 4 across the gaps
+    links = [((0, 2), (1, 2)), ((1, 2), (2, 2)), ((0, 2), (0, 1)), ((1, 1), (2, 1)), ((0, 0), (1, 0)), ((1, 1), (1, 0))]
+    for (i, j), (k, m) in links:
+        if j == m:
+            x, y = max(i, k) * pitch_x, j * pitch_y + tap["l"] / 2
+            c.rect("m4", x - 2.2, y - 5.0, x + 0.2, y + 5.0)
+        else:
+            x, y = i * pitch_x + tap["w"] / 2, max(j, m) * pitch_y
+            c.rect("m4", x - 5.0, y - 2.2, x + 5.0, y + 0.2)
+    right = 2 * pitch_x + tap["w"]
+    c.points = {"vrp": (right - 0.1, 2 * pitch_y + tap["l"] / 2), "vrn": (right - 0.1, pitch_y + tap["l"] / 2),
+                "vcm": (right - 0.1, tap["l"] / 2)}
+    c.size = (right, 2 * pitch_y + tap["l"])
+    return c
+
+
+# Top cell
+
+def core(layout):
+    """fujim_core: cmp_lo at the bottom, cmp_hi upside down over it, the tap capacitors and the ladder above.
+
+    Both comparators are mirrored so that their inputs face a column of vertical metal 4 lanes on the right.
+    """
+    top = Canvas(layout, "fujim_core")
+    comp, lad, caps = comparator(layout), ladder(layout), tap_caps(layout)
+    width, height = comp.size
+    top.place(comp, width, 0.0, rotation=180, mirror=True)
+    # the two rings overlap along their shared side, so that their contacts coincide
+    flip = 2 * height - 0.29
+    top.place(comp, width, flip, rotation=180)
+    cells = {"lo": lambda x, y: (width - x, y), "hi": lambda x, y: (width - x, flip - y)}
+    y_caps = flip + 3.0
+    top.place(caps, 0.0, y_caps)
+    x_ladder = caps.size[0] + 2.5
+    top.place(lad, x_ladder, y_caps)
+
+    def at(cell, name, dx=0.0, dy=0.0):
+        x, y = cell.points[name]
+        base = (0.0, y_caps) if cell is caps else (x_ladder, y_caps)
+        return base[0] + x + dx, base[1] + y + dy
+
+    # lanes on the right, each from its lowest to its highest connection
+    lane = {net: width + 1.5 + k * 1.5 for k, net in enumerate(["vrn", "vrp", "atb", "ib_hi", "ib_lo", "vdd", "vss"])}
+    lane_width = {"vdd": 1.0, "vss": 1.0}
+    reach = {net: [0.0] for net in lane}
+    reach["vrn"], reach["vrp"] = [], []
+
+    def to_lane(net, x_pin, y, low):
+        """From a pin inside a comparator out to a lane: metal 4 over the comparator, metal 3 beyond it."""
+        top.via(x_pin, y, low, "m4")
+        top.rect("m4", x_pin - 0.25, y - 0.25, width + 0.75, y + 0.25)
+        top.via(width + 0.5, y, "m3", "m4")
+        top.rect("m3", width + 0.25, y - 0.25, lane[net] + 0.25, y + 0.25)
+        top.via(lane[net], y, "m3", "m4")
+        reach[net].append(y)
+
+    wiring = {"lo": {"inp": "vrn", "inn": "atb", "ib": "ib_lo", "vdd": "vdd"},
+              "hi": {"inp": "atb", "inn": "vrp", "ib": "ib_hi", "vdd": "vdd"}}
+    for side, pins in wiring.items():
+        for pin, net in pins.items():
+            x, y = cells[side](*comp.points[pin])
+            to_lane(net, x, y, "m1" if pin == "vdd" else "m3")
+        x, y = cells[side](*comp.points["vss"])
+        top.via(x, y, "m1", "m3")
+        top.rect("m3", x, y - 0.25, lane["vss"] + 0.25, y + 0.25)
+        top.via(lane["vss"], y, "m3", "m4")
+        reach["vss"].append(y)
+
+    # ladder taps: vrn and vrp up to their capacitors and out to their lanes, vcm across to its capacitor
+    for net, dx in (("vrn", -0.5), ("vrp", 0.5)):
+        x, y = at(lad, net, dx)
+        top.via(x, y, "m1", "m4")
+        x_cap, y_cap = at(caps, net)
+        top.rect("m4", x - 0.25, y - 0.25, x + 0.25, y_cap + 0.25)
+        top.rect("m4", x_cap - 0.5, y_cap - 0.25, x + 0.25, y_cap + 0.25)
+        top.rect("m4", x - 0.25, y - 0.25, lane[net] + 0.25, y + 0.25)
+        reach[net].append(y)
+    x, y = at(lad, "vcm")
+    top.via(x, y, "m1", "m4")
+    x_cap, _ = at(caps, "vcm")
+    top.rect("m4", x_cap - 0.5, y - 0.25, x + 0.25, y + 0.25)
+    top.label("m4", "vcm", x, y)
+    x, y = at(lad, "vref")
+    top.via(x, y, "m1", "m4")
+    top.label("m4", "vref", x, y)
+
+    # vss: the ladder's ring to its lane, the capacitors' bottom plate to the ladder's ring
+    x, y = at(lad, "vss")
+    top.via(x, y, "m1", "m3")
+    top.rect("m3", x, y - 0.25, lane["vss"] + 0.25, y + 0.25)
+    top.via(lane["vss"], y, "m3", "m4")
+    reach["vss"].append(y)
+    y = y_caps + 3.0
+    top.rect("m3", caps.size[0], y - 0.5, x_ladder + 0.4, y + 0.5)
+    top.via(x_ladder + 0.145, y, "m1", "m3")
+
+    for net, x in lane.items():
+        half = lane_width.get(net, 0.5) / 2
+        top.rect("m4", x - half, min(reach[net]) - 0.25, x + half, max(reach[net]) + 0.25)
+        if min(reach[net]) == 0.0:
+            top.label("m4", net, x, 0.3)
+
+    # clock and outputs: metal 4 straight down to the lower edge
+    clk_lo, clk_hi = cells["lo"](*comp.points["clk"]), cells["hi"](*comp.points["clk"])
+    out_lo, out_hi = cells["lo"](*comp.points["out"]), cells["hi"](*comp.points["out"])
+    for x, y in (clk_lo, clk_hi, out_lo, out_hi):
+        top.via(x, y, "m3", "m4")
+    top.rect("m4", clk_hi[0] - 0.25, 0.0, clk_hi[0] + 0.25, clk_hi[1] + 0.25)
+    top.rect("m4", out_lo[0] - 0.25, 0.0, out_lo[0] + 0.25, out_lo[1] + 0.25)
+    x_hi = out_hi[0] - 1.0
+    top.rect("m4", x_hi - 0.25, out_hi[1] - 0.25, out_hi[0] + 0.25, out_hi[1] + 0.25)
+    top.rect("m4", x_hi - 0.25, 0.0, x_hi + 0.25, out_hi[1] + 0.25)
+    top.label("m4", "clk", clk_hi[0], 0.3)
+    top.label("m4", "lo", out_lo[0], 0.3)
+    top.label("m4", "hi", x_hi, 0.3)
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", type=pathlib.Path)
+    args = parser.parse_args()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core(layout)
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.output))
+
+
+if __name__ == "__main__":
+    main()
