@@ -66,6 +66,7 @@ class Canvas:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.placed = {}                # cuts by layer and 1 um bucket
 
     def rect(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*LAYERS[layer])
@@ -87,7 +88,23 @@ class Canvas:
         bottom = nm((y0 + y1 - (ny - 1) * pitch - size) / 2) / 1000
         for i in range(nx):
             for j in range(ny):
-                self.rect(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+                x, y = left + i * pitch, bottom + j * pitch
+                if not self.crowded(layer, x, y, size, space):
+                    self.rect(layer, x, y, x + size, y + size)
+
+    def crowded(self, layer, x, y, size, space):
+        """True where a cut of this layer already lies within its spacing; else the cut is booked.
+
+        Two via stacks can land on one spot (a bus end on a vertical it shares with another bus), and their cuts
+        must not overlap.
+        """
+        key = (int(math.floor(x)), int(math.floor(y)))
+        near = [self.placed.get((layer, key[0] + i, key[1] + j), []) for i in (-1, 0, 1) for j in (-1, 0, 1)]
+        reach = size + space - 1e-6
+        if any(abs(x - a) < reach and abs(y - b) < reach for bucket in near for a, b in bucket):
+            return True
+        self.placed.setdefault((layer, *key), []).append((x, y))
+        return False
 
     def via(self, x, y, low, high, width=0.0, height=0.0):
         """Cuts from metal low to metal high, centred on (x, y), over at least width x height."""
@@ -197,7 +214,8 @@ def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), botto
             canvas.rect("mcon", x - 0.085, bottom_mcon + k * 0.36, x + 0.085, bottom_mcon + k * 0.36 + 0.17)
         canvas.rect("m1", x - 0.13, bottom_mcon - 0.06, x + 0.13, bottom_mcon + (mcons - 1) * 0.36 + 0.17 + 0.06)
 
-    # dummy ties: the outer strip's contact bar reaches round to the dummy's head
+    # dummy ties: the outer strip's contact bar reaches round to the dummy's head. Gate, source and drain share
+    # one net because LVS drops only such dummies; a gate on the well would leave an extra device.
     for j in dummies:
         outer = 0 if j == 0 else len(strips) - 1
         assert strips[outer] == strips[outer - 1 if outer else 1], "a dummy must sit between strips of one net"
@@ -553,7 +571,7 @@ def logic(c, x0, y_rail):
         c.rect("m2", x_shield - 0.13, y - 0.16, x_right - 0.6, y + 0.16)
         c.via(x_shield, y, "m1", "m2")
     c.rect("m1", x_shield - 0.13, y_vss, x_shield + 0.13, shields[0] + 0.16)
-    return Row(track=track, extent=extent, y_vss=y_vss, y_rail=y_rail, right=x_right, height=TRACK)
+    return Row(track=track, extent=extent, y_vss=y_vss, y_rail=y_rail, right=x_right)
 
 
 def track_line(c, logic_row, net, x_from, x_to):
@@ -825,6 +843,8 @@ def core(layout):
     top.label("m4", "clk", clk_hi[0], 0.3)
     top.label("m4", "lo", out_lo[0], 0.3)
     top.label("m4", "hi", x_hi, 0.3)
+    extent = top.cell.dbbox()
+    top.rect("boundary", extent.left, extent.bottom, extent.right, extent.top)
     return top
 
 
