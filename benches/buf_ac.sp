@@ -1,12 +1,14 @@
 buf_ac: bus buffer loop gain into 10 pF through the bus switch
 * fujim_buf + fujim_tgate (leaf cell, supplied by signoff) + 10 pF on atb; input through
 * fujim_mux (sel = 0, the triangle path) from a 0.5 V source with 1 kohm (the ramp's source
-* impedance; the triangle's OTA output is lower) on each mux input; 10 uA bench sink on ib.
+* impedance; the triangle's OTA output is lower) on each mux input. fujim_bias feeds ib, with vcm
+* from 0.5 V through 30 kohm and 2 pF (the ladder tap's source impedance) and clk 20 MHz through a
+* clkbuf_2; its other outputs are loaded by diode-connected pfets as by their consumers.
 * Loop broken at DC only: 1 MH from the bus to the buffer's fb, AC injected into fb through
 * 1 F; loop gain = -v(atb)/v(fbi), at 0.5 V in (ugb_mhz, pm_deg), then 0.2 V (_lo) and
 * 0.8 V (_hi). tail_headroom_v = vdd - v(tail) at 0.8 V in. follow_err_mv = largest
 * |v(atb) - v(y)| over a dc sweep of 0.2-0.8 V in. For the transient the break is altered
-* to a short: idd_ua = mean supply current at 0.5 V in (bench sink included), slew_vus =
+* to a short: idd_ua = mean supply current at 0.5 V in (the bias generator included), slew_vus =
 * the slower of the 35-65% slopes of the bus on 0.25 <-> 0.75 V input steps (1 ns edges).
 * A figure is printed only when its measure succeeded.
 vdd vdd 0 {vdd}
@@ -32,8 +34,20 @@ xmux vdd 0 tri ramp sel y fujim_mux
 xbuf vdd 0 y bout fbi ib fujim_buf
 xsw bout atb en enb vdd 0 fujim_tgate
 cbus atb 0 10p
-* bench stand-in for fujim_bias: 10 uA sunk out of ib
-iib ib 0 10u
+* bias generator, as in the macro
+vcms vcms 0 0.5
+rcm vcms vcm 30k
+ccm vcm 0 2p
+vclk clks 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
+rclk clks clka 50
+xcbb clka 0 0 vdd vdd clk_bias sky130_fd_sc_hd__clkbuf_2
+xbias vdd 0 vcm clk_bias vdd ib_ota ib ib_hi ib_lo io fujim_bias
+xlota ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlhi ib_hi ib_hi vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xllo ib_lo ib_lo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlio io io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cw_ib ib 0 5f
+cw_vcm vcm 0 8f
 
 * loop break
 lbrk atb fbi 1e6

@@ -1,7 +1,8 @@
 cmp_tdec: decision time of both window comparators at 1 mV beyond each one's own trip point
 * fujim_core as in the macro: vref from 1.2 V through 100 ohm, atb through 100 ohm onto the
 * 10 pF bus, clk 20 MHz (1 ns edges, 50 ohm) through a clkbuf_4, hi and lo each loaded by
-* the sequencer's input cell (buf_1), 10 uA bench sinks standing in for the bias generator.
+* the sequencer's input cell (buf_1); fujim_bias feeds ib_hi and ib_lo and takes vcm from the
+* ladder, its other outputs loaded by diode-connected pfets as by their consumers.
 * 1. Trip search (srch = 1): atb held at a trial value (vtest) for 3 clocks; the output after
 *    the third decision says which side it is on. 11 halvings from the tap +-20 mV: 0.02 mV.
 * 2. Steps (srch = 0), one transient for each comparator, so that neither tap is still
@@ -10,6 +11,9 @@ cmp_tdec: decision time of both window comparators at 1 mV beyond each one's own
 *    of it (changes back at clk rise 5, 225 ns). Each step has a 1 ns edge 15 ns before its
 *    clk rising edge. Decision time: clk at the core's pin through vdd/2 to the output
 *    through vdd/2. The reset half-cycle after each decision shows that the latch holds.
+* 3. Preamplifier gain: an AC run with atb held at each comparator's own trip point and the
+*    clock low (StrongARM in reset as the load); gain = |v(pp) - v(pn)| / |v(atb)| at 100 kHz,
+*    -3 dB frequency and output common mode.
 vdd vdd 0 {vdd}
 * tight tolerance: sub-mV decisions start from a few mV at the StrongARM
 .options reltol=1e-4
@@ -20,14 +24,20 @@ vdd vdd 0 {vdd}
 .param va2={srch*vtest + (1-srch)*(ph*(thi-0.001) + (1-ph)*(tlo+0.001))}
 vrefs vrefs 0 1.2
 rref vrefs vref 100
-vatb atbs 0 pwl(0 {va0} 110n {va0} 111n {va1} 210n {va1} 211n {va2} 300n {va2})
+vatb atbs 0 dc {vtest} ac 1 pwl(0 {va0} 110n {va0} 111n {va1} 210n {va1} 211n {va2} 300n {va2})
 ratb atbs atb 100
 catb atb 0 10p
 vclk clks 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 rclk clks clka 50
 xcb clka 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
-ihi ib_hi 0 10u
-ilo ib_lo 0 10u
+xcbb clka 0 0 vdd vdd clk_bias sky130_fd_sc_hd__clkbuf_2
+xbias vdd 0 vcm clk_bias vdd ib_ota ib_buf ib_hi ib_lo io fujim_bias
+xlota ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xlio io io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cw_ib_hi ib_hi 0 5f
+cw_ib_lo ib_lo 0 5f
+cw_vcm vcm 0 8f
 xcore vdd 0 vref clk atb ib_hi ib_lo hi lo vcm fujim_core
 xsh hi 0 0 vdd vdd hi_seq sky130_fd_sc_hd__buf_1
 xsl lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
@@ -81,6 +91,47 @@ let trip_lo = (lo_v + hi_v)/2
 let found_lo = (trip_lo gt 0.331) and (trip_lo lt 0.369)
 echo "trip_hi_v = $&trip_hi"
 echo "trip_lo_v = $&trip_lo"
+* ---- preamplifier gain, -3 dB frequency and output common mode at each trip point
+setplot const
+alterparam vtest = $&const.trip_hi
+reset
+op
+let cm = (v(xcore.xchi.pp) + v(xcore.xchi.pn))/2
+set cmh_s = "$&cm"
+ac dec 20 100k 2g
+let g = mag(v(xcore.xchi.pp) - v(xcore.xchi.pn))
+meas ac gain_hi find g at=100k
+let g3 = gain_hi/sqrt(2)
+let bw_hi = -1
+meas ac bw_hi when g=$&g3 fall=1
+set gh_s = "$&gain_hi"
+set bh_s = "$&bw_hi"
+setplot const
+alterparam vtest = $&const.trip_lo
+reset
+op
+let cm = (v(xcore.xclo.pp) + v(xcore.xclo.pn))/2
+set cml_s = "$&cm"
+ac dec 20 100k 2g
+let g = mag(v(xcore.xclo.pp) - v(xcore.xclo.pn))
+meas ac gain_lo find g at=100k
+let g3 = gain_lo/sqrt(2)
+let bw_lo = -1
+meas ac bw_lo when g=$&g3 fall=1
+let bw_hi = $bh_s
+if (bw_hi gt 0) and (bw_lo gt 0)
+  let bw_hi_mhz = bw_hi/1e6
+  let bw_lo_mhz = bw_lo/1e6
+  echo "gain_hi = $gh_s"
+  echo "gain_lo = $&gain_lo"
+  echo "bw_hi_mhz = $&bw_hi_mhz"
+  echo "bw_lo_mhz = $&bw_lo_mhz"
+  echo "cm_hi_v = $cmh_s"
+  echo "cm_lo_v = $cml_s"
+else
+  echo "cmp_tdec: a preamplifier's -3 dB frequency lies outside the AC sweep"
+end
+
 * ---- steps, hi comparator
 alterparam srch = 0
 alterparam ph = 1

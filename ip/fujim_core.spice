@@ -5,8 +5,8 @@
 .include fujim_cmp.spice
 .subckt fujim_core vdd vss vref clk atb ib_hi ib_lo hi lo vcm
 XLAD vref vss vrp vcm vrn fujim_ladder
-XCHI vdd vss clk atb vrp ib_hi hi fujim_cmp
-XCLO vdd vss clk vrn atb ib_lo lo fujim_cmp
+XCHI vdd vss clk atb vrp ib_hi hi fujim_cmp_hi
+XCLO vdd vss clk vrn atb ib_lo lo fujim_cmp_lo
 * estimated wire load on the tap nets between ladder and comparators
 Cw_vrp vrp vss 10f
 Cw_vrn vrn vss 10f

@@ -5,9 +5,7 @@
 * temperature coefficient cancel; the one contact head per unit is equal in every unit too.
 * One dummy unit at each end of the row (both terminals on the end net) keeps the etch of
 * the end units like that of the inner ones.
-* Tap capacitors: vrp and vrn see about 30 kohm; 12.8 pF nominal (>= 10 pF at cap low)
-* holds the kickback glitch per clock under 0.2 mV; vcm gets 2.6 pF (it also feeds the bias
-* generator and the triangle's + input).
+* vcm gets 2.6 pF (it also feeds the bias generator and the triangle's + input).
 .subckt fujim_ladder vref vss vrp vcm vrn
 * unit: w = 1 um, l = 14.2 um: 325 ohm/sq * (14.2 + 0.247) + 299 ohm head = 5.0 kohm
 XR1  vss n1  vss sky130_fd_pr__res_high_po w=1 l=14.2
@@ -37,15 +35,11 @@ XR24 n23 vref vss sky130_fd_pr__res_high_po w=1 l=14.2
 * end dummies: same unit, both terminals on the end net, carry no current
 XRD1 vss  vss  vss sky130_fd_pr__res_high_po w=1 l=14.2
 XRD2 vref vref vss sky130_fd_pr__res_high_po w=1 l=14.2
-* tap capacitors: 4 x 40 um x 40 um = 12.8 pF on each window tap (>= 10 pF at cap low, -11.5 %)
-XCP1 vrp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-XCP2 vrp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-XCP3 vrp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-XCP4 vrp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-XCN1 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-XCN2 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-XCN3 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-XCN4 vrn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+* tap capacitors: 2.0 pF on each window tap (31.6 um square), so that a tap of 25-30 kohm
+* recovers from the preamplifier's kick with 50-60 ns (75 ns at ss), well within the 237 ns
+* half period of the triangle
+XCP1 vrp vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XCN1 vrn vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 * vcm: 36 um x 36 um = 2.6 pF (>= 2 pF at cap low)
 XCM1 vcm vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
 * estimated wire load on the internal unit-to-unit nets
