@@ -11,12 +11,12 @@ XMT2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=1.45 pd=10
 XMT3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode bias: 5 uA into six load units (100 kohm), 0.50 V, a replica of the output common mode
 XMV  vb   ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRV1 vb  vb1 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV2 vb1 vb2 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV3 vb2 vb3 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV4 vb3 vb4 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV5 vb4 vb5 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV6 vb5 vss vss sky130_fd_pr__res_high_po w=2 l=101.5
+XRV1 vb  vb1 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV2 vb1 vb2 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV3 vb2 vb3 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV4 vb3 vb4 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV5 vb4 vb5 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV6 vb5 vss vss sky130_fd_pr__res_high_po w=1 l=50.5
 * input pair pfet_01v8_lvt, body on vdd: 24 fingers of 10 um, L = 0.5 (120 um^2 a device,
 * sigma(pair) about 1.45 mV); the common source stays 0.3 V above the outputs at ff_hot
 XM1 d1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=240 nf=24 ad=34.8 as=34.8 pd=246.96 ps=246.96
@@ -25,11 +25,13 @@ XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=240 nf=24 ad=34.8 as=34.
 * above the outputs (0.2 V at ff_hot) and keeps the StrongARM's clock kick off the pair
 XMC1 outn vb d1 d1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMC2 outp vb d2 d2 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* loads: two units of 16.7 kohm each side, 33.4 kohm; sigma(dR/R) 0.15 %, 0.1 mV at the input
-XRL1 outn nl1 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRL2 nl1  vss vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRL3 outp nl2 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRL4 nl2  vss vss sky130_fd_pr__res_high_po w=2 l=101.5
+* loads: two units of 16.8 kohm each side, 33.5 kohm; w = 1 keeps their capacitance to the
+* substrate small (w = 2 gave 52 MHz at ss_hot, w = 1 gives 62 MHz);
+* sigma(dR/R) 0.29 % between the sides, 0.2 mV at the input
+XRL1 outn nl1 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRL2 nl1  vss vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRL3 outp nl2 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRL4 nl2  vss vss sky130_fd_pr__res_high_po w=1 l=50.5
 * output clamp: lvt diodes across the outputs, off near the trip point (L=1 keeps their leakage
 * under a nA at ff_hot). Without it a fully steered side drives its cascode and pair into
 * triode, and the tap device's gate charge keeps changing far past the crossing.
@@ -56,12 +58,12 @@ XMT1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=1.45 pd=10
 XMT2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMV  vb   ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRV1 vb  vb1 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV2 vb1 vb2 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV3 vb2 vb3 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV4 vb3 vb4 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV5 vb4 vb5 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRV6 vb5 vss vss sky130_fd_pr__res_high_po w=2 l=101.5
+XRV1 vb  vb1 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV2 vb1 vb2 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV3 vb2 vb3 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV4 vb3 vb4 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV5 vb4 vb5 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRV6 vb5 vss vss sky130_fd_pr__res_high_po w=1 l=50.5
 * input pair pfet_01v8, body on vdd: 12 fingers of 10 um, L = 0.25 (30 um^2 a device,
 * sigma(pair) about 1.4 mV). At 0.35 V in an lvt pair leaves its common source only 0.15-0.3 V
 * above the outputs at ff_hot, too little for pair and cascode; this one's Vsg of 0.7-1.05 V
@@ -71,10 +73,10 @@ XM1 d1 inp tail vdd sky130_fd_pr__pfet_01v8 L=0.25 W=120 nf=12 ad=17.4 as=17.4 p
 XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8 L=0.25 W=120 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
 XMC1 outn vb d1 d1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMC2 outp vb d2 d2 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XRL1 outn nl1 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRL2 nl1  vss vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRL3 outp nl2 vss sky130_fd_pr__res_high_po w=2 l=101.5
-XRL4 nl2  vss vss sky130_fd_pr__res_high_po w=2 l=101.5
+XRL1 outn nl1 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRL2 nl1  vss vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRL3 outp nl2 vss sky130_fd_pr__res_high_po w=1 l=50.5
+XRL4 nl2  vss vss sky130_fd_pr__res_high_po w=1 l=50.5
 XCL1 outn outn outp outp sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCL2 outp outp outn outn sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * charge return: 20 fF, the smaller pair moves less charge while steering
