@@ -5,6 +5,6 @@
 .include fujim_cmp.spice
 .subckt fujim_core vdd vss vref clk atb ib_hi ib_lo hi lo vcm
 XLAD vref vss vrp vcm vrn fujim_ladder
-XCHI vdd vss clk atb vrp ib_hi hi fujim_cmp
-XCLO vdd vss clk vrn atb ib_lo lo fujim_cmp
+XCHI vdd vss clk atb vrp ib_hi hi fujim_cmp_hi
+XCLO vdd vss clk vrn atb ib_lo lo fujim_cmp_lo
 .ends fujim_core
