@@ -100,3 +100,42 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     wander comes through the bias generator's outputs (Io or the OTA's current) or vcm; not
     traced yet. The same servo does not regulate in tri_loop at ss_cold and ss_hot, and the
     bias start-up takes 21.8 us at ss_cold.
+
+## Comparators after the first review
+
+24. **Preamp cascodes starved at the hot corners.** With their gates on vss they kept only
+    60 to 120 mV, so the gain fell to 4.5 at ff_hot, and a fully steered side collapsed its
+    cascode and pair, whose gate charge kept moving the tap (36 fC at ss_hot). Fix: cascode
+    gates on a 0.5 V replica of the output common mode, and lvt diode clamps across the
+    outputs. The gain is now 6.3 to 9.6 over the corners (cmp_tdec).
+25. **An lvt pair has no room at 0.35 V.** Its common source sits only 0.15 to 0.3 V above
+    the outputs at ff_hot. Fix: the low comparator's preamp takes a regular pfet_01v8 pair,
+    kept small because its gate capacitance in weak inversion is several times the lvt's.
+26. **The taps took about 300 ns to recover from each crossing.** A 25 to 30 kohm tap with
+    12.8 pF recovers slower than the 237 ns half period, and the first faster taps moved 1 to
+    2.5 mV at a crossing. Fix: 2 pF taps (50 to 75 ns), half the pair current, shorter
+    channels and drain-to-opposite-gate capacitors that return part of the steering charge;
+    the taps now move at most 0.67 mV at their crossings (cmp_thr).
+27. **The first crossing-scan bench took 5.5 minutes a run.** Fix: four crossings a triangle
+    period and a bisection of the crossing level in eight trials (60 to 80 s a run).
+28. **Bench faults in ngspice.** `$&x[0]` is refused by `alterparam`, an AC run dropped the
+    vectors that cmp_tdec kept from earlier runs, and parallel `signoff sim` runs of one bench
+    need their own output folders. Fix: scalar copies, the AC section first, and `--out`.
+
+## Drawn comparator core
+
+29. **Magic's DRC of the first drawing reported nothing.** The GDS was read with `gds
+    flatglob`. Fix: flatten in klayout.db first, as sign-off does.
+30. **Cuts 5 nm short of their spacing at cell seams.** Cut arrays were rounded edge by edge.
+    Fix: every cut array starts on the 5 nm grid; abutting guard rings overlap so that their
+    contacts coincide.
+31. **Ladder taps one unit off.** The node-index formula was wrong, and LVS could not see it
+    while the tap nets were unrouted. Fix: the formula, and the taps routed before LVS.
+32. **Both outputs stuck high on the first extraction.** Dummy transistors tied to x1 loaded
+    only that node (offset above 20 mV). Fix: each StrongARM pair in two islands with dummy
+    poly.
+33. **Decision time of 11.9 ns at ss_cold on the first extraction.** Wide source and drain
+    regions and long tracks loaded x1, x2 and the outputs (x1 held 10 um^2 of diffusion
+    against 1.7 in the schematic). Fix: narrower regions, a tighter column grid and buses,
+    8.2 ns. Couplings from the clock and the latch into the StrongARM's outputs left an
+    offset near 1 mV, reduced by shields and free columns to 0.2 to 0.9 mV.
