@@ -6,17 +6,23 @@ import pathlib
 
 import klayout.db as db
 
-# Device sizes, kept equal to ip/fujim_*.spice
+# Device sizes, kept equal to ip/fujim_*.spice; a row's w is one finger's width
 SIZES = {
     "ladder_unit": {"w": 1.0, "l": 14.2},
     "ladder_units": 24,
     "ladder_taps": {"vrn": 7, "vcm": 10, "vrp": 13},
-    "tap_cap": {"w": 40.0, "l": 40.0, "count": 4},
+    "tap_cap": {"w": 31.6, "l": 31.6},
     "vcm_cap": {"w": 36.0, "l": 36.0},
-    "pair": {"w": 5.0, "l": 0.75, "fingers": 20},
-    "cascode": {"w": 5.0, "l": 0.5, "fingers": 4},
-    "tail": {"w": 5.0, "l": 1.0, "fingers": 2, "units": 6},
-    "load": {"w": 2.0, "l": 101.5},
+    "pair": {"hi": {"kind": "plvt", "w": 10.0, "l": 0.5, "fingers": 24},
+             "lo": {"kind": "pfet", "w": 10.0, "l": 0.25, "fingers": 12}},
+    "return_cap": {"hi": {"w": 4.47, "l": 4.47}, "lo": {"w": 3.16, "l": 3.16}},
+    "tail": {"w": 5.0, "l": 1.0, "fingers": 2, "units": 3},
+    "cascode_bias": {"w": 5.0, "l": 1.0},
+    "cascode": {"w": 10.0, "l": 0.5, "fingers": 4},
+    "clamp": {"w": 2.0, "l": 1.0},
+    "preamp_unit": {"w": 1.0, "l": 50.5},
+    "load_units": 2,
+    "bias_units": 6,
     "sa_pair": {"w": 3.0, "l": 0.5, "fingers": 2},
     "sa_tail": {"w": 4.0, "l": 0.15, "fingers": 2},
     "sa_clock_p": {"w": 4.0, "l": 0.15},
@@ -227,6 +233,7 @@ def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), botto
         else:
             canvas.rect("li", xs[outer] - 0.085, level - 0.03, xs[outer] + 0.085, li_low + 0.1)
     return Row(xs=xs, xg=xg, gates=gates, strips=strips, box=(x0, y0, x1, y1), bars=bars, levels=levels, heads=heads,
+               li_low=li_low, li_high=li_high,
                m1_low=bottom_mcon - 0.06, m1_high=bottom_mcon + (mcons - 1) * 0.36 + 0.17 + 0.06)
 
 
@@ -324,30 +331,46 @@ def tie_strips(c, row, nets, centres, height):
             c.via(x, centres[nets.index(net)], "m1", "m2", height=height - 0.2)
 
 
-def preamp(c, x0, y0):
-    """Tail and input pair rows in their n-well, with the two cascodes to the right. Returns connection points."""
-    pair, tail, cascode = SIZES["pair"], SIZES["tail"], SIZES["cascode"]
-    assert pair["fingers"] % 4 == 0 and tail["fingers"] % 2 == 0
+
+
+def shared(layout, name, make):
+    """One cell for each name: the two comparators place the same units."""
+    key = (id(layout), name)
+    if key not in SHARED:
+        SHARED[key] = make()
+    return SHARED[key]
+
+
+SHARED = {}
+
+
+def preamp(c, x0, y0, variant):
+    """Pair rows and the tail row in one n-well (vdd), the charge-return capacitors over the pair, the cascodes."""
+    pair, tail, bias = SIZES["pair"][variant], SIZES["tail"], SIZES["cascode_bias"]
+    assert pair["fingers"] % 4 == 0 and tail["fingers"] == 2
+    assert (bias["w"], bias["l"]) == (tail["w"], tail["l"])
     groups = pair["fingers"] // 4
     step = pair["w"] + ROW_GAP
 
-    # input pair: two rows, ABBA then BAAB
+    # input pair: two rows, ABBA over BAAB
     patterns = [(["inp", "inn", "inn", "inp"], ["d1", "tail", "d2", "tail"], y0 + step),
                 (["inn", "inp", "inp", "inn"], ["d2", "tail", "d1", "tail"], y0)]
     rows = []
     for gate_group, strip_group, y in patterns:
         gates = ["dummy"] + gate_group * groups + ["dummy"]
         active = strip_group * groups + strip_group[:1]
-        rows.append(mos_row(c, x0, y, "plvt", pair["w"], pair["l"], gates, active[:1] + active + active[-1:],
+        rows.append(mos_row(c, x0, y, pair["kind"], pair["w"], pair["l"], gates, active[:1] + active + active[-1:],
                             top=["inn"], bottom=["inp"]))
 
-    # tail: the ib diode in the middle of the tail units
-    units = tail["units"]
+    # tail row: tail units round the ib diode, the cascode bias device at the east end
+    units = ["tail"] * (tail["units"] // 2) + ["ib"] + ["tail"] * (tail["units"] - tail["units"] // 2)
     strips = ["vdd"]
-    for net in ["tail"] * (units // 2) + ["ib"] + ["tail"] * (units - units // 2):
-        strips += [net, "vdd"] * (tail["fingers"] // 2)
+    for net in units:
+        strips += [net, "vdd"]
+    strips.append("vb")
     gates = ["dummy"] + ["ib"] * (len(strips) - 1) + ["dummy"]
-    top_row = mos_row(c, x0, y0 + 2 * step, "pfet", tail["w"], tail["l"], gates, ["vdd"] + strips + ["vdd"], top=["ib"])
+    top_row = mos_row(c, x0, y0 + 2 * step, "pfet", tail["w"], tail["l"], gates, strips[:1] + strips + strips[-1:],
+                      top=["ib"])
 
     # n-well and its tap ring (vdd)
     right = max(row.box[2] for row in rows + [top_row])
@@ -355,12 +378,12 @@ def preamp(c, x0, y0):
     ring(c, *ring_box, "n")
     c.rect("nwell", ring_box[0] - 0.18, ring_box[1] - 0.18, ring_box[2] + 0.18, ring_box[3] + 0.18)
 
-    # verticals on metal 3: gates on the left, drains and tail on the right
+    # verticals on metal 3: gates on the west, drains, tail and cascode bias on the east
     left = {"inn": ring_box[0] - 0.9, "inp": ring_box[0] - 1.7, "ib": ring_box[0] - 2.5}
-    east = {"d1": ring_box[2] + 0.9, "tail": ring_box[2] + 1.7, "d2": ring_box[2] + 2.5}
+    east = {"d1": ring_box[2] + 0.9, "tail": ring_box[2] + 1.7, "d2": ring_box[2] + 2.5, "vb": ring_box[2] + 4.3}
     spans = {net: [] for net in [*left, *east]}
 
-    # pair rows: buses d2, tail, d1 from the bottom; gate straps out to the left
+    # pair rows: buses d2, tail, d1 from the bottom; gate straps out to the west
     for row in rows:
         centres, height = buses(row.box[1], pair["w"], 3)
         nets = ["d2", "tail", "d1"]
@@ -376,54 +399,71 @@ def preamp(c, x0, y0):
             c.via(left[net], y, "m2", "m3")
             spans[net].append(y)
 
-    # tail row: buses ib, tail, vdd; vdd drops onto the ring at both sides
-    centres, height = buses(top_row.box[1], tail["w"], 3)
-    nets = ["ib", "tail", "vdd"]
+    # tail row: buses tail, ib, vb, vdd; vdd drops onto the ring at both sides
+    centres, height = buses(top_row.box[1], tail["w"], 4)
+    nets = ["tail", "ib", "vb", "vdd"]
     tie_strips(c, top_row, nets, centres, height)
-    y_ib, y_tail, y_vdd = centres
-    c.rect("m2", left["ib"] - 0.25, y_ib - height / 2, top_row.xs[-1] + 0.25, y_ib + height / 2)
+    y_tail, y_ib, y_vb, y_vdd = centres
+    where = {net: [x for x, name in zip(top_row.xs, top_row.strips) if name == net] for net in ("ib", "vb")}
+    c.rect("m2", left["ib"] - 0.25, y_ib - height / 2, max(where["ib"]) + 0.25, y_ib + height / 2)
     c.via(left["ib"], y_ib, "m2", "m3", height=height - 0.2)
     c.rect("m2", top_row.xs[0] - 0.25, y_tail - height / 2, east["tail"] + 0.25, y_tail + height / 2)
     c.via(east["tail"], y_tail, "m2", "m3", height=height - 0.2)
+    c.rect("m2", min(where["vb"]) - 0.25, y_vb - height / 2, east["vb"] + 0.25, y_vb + height / 2)
+    c.via(east["vb"], y_vb, "m2", "m3", height=height - 0.2)
     c.rect("m2", ring_box[0], y_vdd - height / 2, ring_box[2], y_vdd + height / 2)
     for x in (ring_box[0] + 0.145, ring_box[2] - 0.145):
         c.via(x, y_vdd, "m1", "m2", height=height - 0.2)
     spans["ib"].append(y_ib)
     spans["tail"].append(y_tail)
+    spans["vb"].append(y_vb)
     y = strap(c, top_row, "top", "ib", x0 - 0.5)
     c.via(x0 - 0.5, y, "m1", "m2")
     c.rect("m2", left["ib"] - 0.13, y - 0.15, x0 - 0.37, y + 0.15)
     c.via(left["ib"], y, "m2", "m3")
     spans["ib"].append(y)
 
+    # charge return: each capacitor over the west end of a pair row, its bottom plate on the gate vertical beside it
+    # (inn over the ABBA row, inp over the BAAB row, where the inn vertical has ended) and its top plate on metal 4
+    # across to the other side's drain
+    size = SIZES["return_cap"][variant]
+    unit = mim_unit(c.layout, "return_cap_" + variant, size["w"], size["l"])
+    x_cap = x0 + 1.0
+    for row, gate, drain in ((rows[0], "inn", "d1"), (rows[1], "inp", "d2")):
+        y = row.box[1] + pair["w"] / 2
+        c.place(unit, x_cap, y - size["l"] / 2)
+        c.rect("m3", left[gate] - 0.25, y - 0.25, x_cap, y + 0.25)
+        c.rect("m4", x_cap + size["w"] - 0.6, y - 0.25, east[drain] + 0.25, y + 0.25)
+        c.via(east[drain], y, "m3", "m4")
+        spans[gate].append(y)
+        spans[drain].append(y)
+
     # cascodes, each in its own n-well tied to its source: d2 below, d1 above
-    xc = east["d2"] + 2.0 + RING_CLEAR
+    xc = east["vb"] + 2.0 + RING_CLEAR
     points = {}
     y_low = ring_box[1] + 0.3
     for source, drain in (("d2", "outp"), ("d1", "outn")):
-        box, row, y_source, y_drain, y_gate = cascode_cell(c, xc, y_low + 0.18 + 0.29 + RING_CLEAR, source, drain)
+        well, row, y_source, y_drain, y_gate = cascode_cell(c, xc, y_low + 0.18 + 0.29 + RING_CLEAR, source, drain)
         c.rect("m2", east[source] - 0.25, y_source - 0.5, row.xs[0], y_source + 0.5)
         c.via(east[source], y_source, "m2", "m3", height=0.8)
+        c.rect("m2", east["vb"] - 0.13, y_gate - 0.15, row.box[0] - 0.37, y_gate + 0.15)
+        c.via(east["vb"], y_gate, "m2", "m3")
         spans[source].append(y_source)
+        spans["vb"].append(y_gate)
         points[drain] = y_drain
-        points["gate_" + source] = y_gate
-        y_low = box[3] + 0.18 + 1.27 + 0.18
-        cascode_box = box
-
-    for net, x in [*left.items(), *east.items()]:
-        c.rect("m3", x - 0.25, min(spans[net]) - 0.25, x + 0.25, max(spans[net]) + 0.25)
-    return Row(ring=ring_box, left=left, east=east, spans=spans, cascode_right=cascode_box[2], points=points,
-               top=top_row, rows=rows)
+        y_low = well[3] + 1.27
+        cascode_right = well[2]
+    return Row(ring=ring_box, left=left, east=east, spans=spans, cascode_right=cascode_right, points=points)
 
 
 def cascode_cell(c, x0, y0, source, drain):
     """One cascode in its own n-well, tap ring on its source; buses source (upper) and drain (lower).
 
-    Returns the well's box, the row, the source and drain bus centres, and the gate strap's centre.
+    Returns the well's box, the row, the source and drain bus centres, and the gate strap's centre (west end).
     """
     size = SIZES["cascode"]
     strips = [source if k % 2 == 0 else drain for k in range(size["fingers"] + 1)]
-    row = mos_row(c, x0, y0, "plvt", size["w"], size["l"], ["vss"] * size["fingers"], strips, bottom=["vss"])
+    row = mos_row(c, x0, y0, "plvt", size["w"], size["l"], ["vb"] * size["fingers"], strips, bottom=["vb"])
     centres, height = buses(y0, size["w"], 2)
     tie_strips(c, row, [drain, source], centres, height)
     ring_box = (x0 - RING_CLEAR - 0.29, y0 - RING_CLEAR - 0.29, row.box[2] + RING_CLEAR + 0.29, row.box[3] + 0.45 + 0.29)
@@ -434,12 +474,73 @@ def cascode_cell(c, x0, y0, source, drain):
     c.rect("m2", ring_box[0], y_source - height / 2, row.xs[-1] + 0.25, y_source + height / 2)
     c.via(ring_box[0] + 0.145, y_source, "m1", "m2", height=height - 0.2)
     c.rect("m2", row.xs[0] - 0.25, y_drain - height / 2, ring_box[2] + 0.6, y_drain + height / 2)
-    y_gate = strap(c, row, "bottom", "vss", row.box[2] + 0.5)
-    c.via(row.box[2] + 0.5, y_gate, "m1", "m2")
-    c.rect("m2", row.box[2] + 0.37, y_gate - 0.15, ring_box[2] + 0.6, y_gate + 0.15)
+    y_gate = strap(c, row, "bottom", "vb", row.box[0] - 0.5)
+    c.via(row.box[0] - 0.5, y_gate, "m1", "m2")
     return well, row, y_source, y_drain, y_gate
 
 
+def clamp_cell(c, x0, y0, drain, source, levels):
+    """One output clamp in its own n-well: gate on its drain, well on its source.
+
+    Each strip's metal 1 reaches the line of its net (levels: net to y) and climbs to metal 3 there.
+    """
+    size = SIZES["clamp"]
+    row = mos_row(c, x0, y0, "plvt", size["w"], size["l"], [drain], [drain, source], top=[drain])
+    x_drain, x_source = row.xs
+    left, bottom, right, top = row.bars[("top", drain)]
+    c.rect("li", x_drain - 0.165, bottom, right, top)
+    c.rect("li", x_drain - 0.085, row.li_high - 0.1, x_drain + 0.085, top)
+    for x, net in ((x_drain, drain), (x_source, source)):
+        y = levels[net]
+        c.rect("m1", x - 0.13, min(row.m1_low, y - 0.16), x + 0.13, max(row.m1_high, y + 0.16))
+        c.via(x, y, "m1", "m3")
+    ring_box = (x0 - 0.45 - 0.29, y0 - RING_CLEAR - 0.29, row.box[2] + 0.45 + 0.29, row.box[3] + RING_CLEAR + 0.29)
+    ring(c, *ring_box, "n")
+    well = (ring_box[0] - 0.18, ring_box[1] - 0.18, ring_box[2] + 0.18, ring_box[3] + 0.18)
+    c.rect("nwell", *well)
+    middle = y0 + size["w"] / 2
+    c.rect("m1", x_source, middle - 0.15, ring_box[2], middle + 0.15)
+    return well
+
+
+def resistor_bank(c, x_body, y_first):
+    """The preamplifier's res_high_po units side by side (each lying along x), a dummy at each end.
+
+    From the bottom: dummy, the loads as ABBA (RL2, RL4, RL3, RL1), the cascode bias string (RV6 up to RV1), dummy.
+    Outputs and the loads' vss ends are on the east heads, the loads' midpoints on the west. Returns the centres and
+    the heads' x.
+    """
+    size = SIZES["preamp_unit"]
+    loads, string = SIZES["load_units"], SIZES["bias_units"]
+    assert loads == 2 and string % 2 == 0
+    unit = shared(c.layout, "preamp_unit", lambda: res_unit(c.layout, "preamp_unit", size["w"], size["l"]))
+    count = 2 * loads + string + 2
+    centres = [y_first + k * (size["w"] + 0.4) for k in range(count)]
+    for y in centres:
+        c.place(unit, x_body, y, rotation=270)
+    res_implants(c, x_body - RES_HEAD, centres[0] - size["w"] / 2, x_body + size["l"] + RES_HEAD, centres[-1] + size["w"] / 2)
+    x_west, x_east = x_body - RES_HEAD / 2, x_body + size["l"] + RES_HEAD / 2
+
+    def join(a, b, x):
+        c.rect("m1", x - RES_HEAD / 2 + 0.03, centres[a] - size["w"] / 2, x + RES_HEAD / 2 - 0.03, centres[b] + size["w"] / 2)
+
+    # dummies shorted end to end; the bottom dummy and the loads' vss ends joined on the east
+    for k in (0, count - 1):
+        c.rect("m1", x_west, centres[k] - size["w"] / 2 + 0.03, x_east, centres[k] + size["w"] / 2 - 0.03)
+    join(0, 2, x_east)
+
+    # midpoints on metal 2 straps of one length, nl1 joining units 1 and 4, nl2 units 2 and 3
+    for x, ends in ((x_west - 0.4, (1, 4)), (x_west + 0.4, (2, 3))):
+        c.rect("m2", x - 0.2, centres[1] - 0.3, x + 0.2, centres[4] + 0.3)
+        for k in ends:
+            c.via(x, centres[k], "m1", "m2")
+
+    # bias string: vb on the west head of its top unit, vss on the west head of its bottom unit
+    first = 2 * loads + 1
+    for k in range(first, first + string - 1):
+        join(k, k + 1, x_east if (k - first) % 2 == 0 else x_west)
+    return Row(centres=centres, west=x_west, east=x_east, outp=3, outn=4, vb=first + string - 1,
+               vss_west=[0, first, count - 1])
 # StrongARM, NOR latch and output buffer: a p row over a channel of metal 2 tracks over an n row
 # vss shields keep each differential pair of tracks between equal neighbours
 TRACKS = ["shield", "pp", "pn", "shield", "x1", "x2", "shield", "sq", "sqb", "shield", "clk", "clkb", "lq", "lb", "lqb", "out"]
@@ -579,16 +680,19 @@ def track_line(c, logic_row, net, x_from, x_to):
     c.rect("m2", x_from, y - 0.16, x_to, y + 0.16)
 
 
-def comparator(layout):
-    """One comparator cell, origin at the lower left corner of its guard ring. Its points say where to connect."""
-    c = Canvas(layout, "fujim_cmp")
-    load = SIZES["load"]
 
-    # loads at the bottom, preamplifier and cascodes above them
-    y_loads = 1.0 + 2 * load["w"] + 0.6
-    pre = preamp(c, 5.5, y_loads + 2.5 + RING_CLEAR + 0.29 + 0.18)
-    east = pre.cascode_right + 0.9
-    x_vss, x_outn, x_outp = east, east + 0.8, east + 1.6
+
+def comparator(layout, variant):
+    """One comparator cell, origin at the lower left corner of its guard ring. Its points say where to connect."""
+    c = Canvas(layout, "fujim_cmp_" + variant)
+    unit = SIZES["preamp_unit"]
+
+    # resistors along the bottom, the preamplifier over their west part
+    bank = resistor_bank(c, 0.29 + RING_CLEAR + RES_HEAD, 0.29 + RING_CLEAR + unit["w"] / 2)
+    y_bank = bank.centres[-1] + unit["w"] / 2
+    pre = preamp(c, 5.5, y_bank + 1.8 + RING_CLEAR + 0.29, variant)
+    spans = pre.spans
+    x_outn, x_outp = pre.cascode_right + 0.9, pre.cascode_right + 2.9
 
     # logic beside the cascodes, its vdd rail in line with the preamplifier's ring
     y_rail = pre.ring[3] - 0.145
@@ -596,69 +700,78 @@ def comparator(layout):
     lg = logic(c, logic_x, y_rail)
     c.rect("m1", pre.ring[2] - 0.29, y_rail - 0.3, logic_x - 1.5, y_rail + 0.3)
 
-    # loads: horizontal res_high_po, outn above outp, the drain end under the cascodes
-    unit = res_unit(layout, "load_unit", load["w"], load["l"])
-    x_body = x_outp + 0.5
-    y_outn = y_loads - load["w"] / 2
-    y_outp = y_outn - load["w"] - 0.6
-    for y in (y_outn, y_outp):
-        c.place(unit, x_body, y, rotation=270)
-    res_implants(c, x_body - RES_HEAD, y_outp - load["w"] / 2, x_body + load["l"] + RES_HEAD, y_outn + load["w"] / 2)
-    x_far = x_body + load["l"] + RES_HEAD
+    # cascode drains to the output verticals
+    for net, x in (("outn", x_outn), ("outp", x_outp)):
+        y = pre.points[net]
+        c.rect("m2", pre.cascode_right - 1.0, y - 1.0, x + 0.25, y + 1.0)
+        c.via(x, y, "m2", "m3", height=1.6)
 
-    # cascode outputs down to the loads and across to the logic
-    spans = {}
-    for net, x, y_load, track in (("outn", x_outn, y_outn, "pn"), ("outp", x_outp, y_outp, "pp")):
-        y_drain = pre.points[net]
-        c.rect("m2", pre.cascode_right - 1.0, y_drain - 1.0, x + 0.25, y_drain + 1.0)
-        c.via(x, y_drain, "m2", "m3", height=1.6)
-        c.via(x, y_load, "m1", "m3", height=1.2)
+    # outputs east to the loads under the logic, two lines of nearly one length kept apart; the clamps sit between
+    y_outn = pre.ring[1] + 2.5
+    y_outp = y_outn + 2.6
+    levels = {"outn": y_outn, "outp": y_outp}
+    x_down = {"outn": bank.east - 0.7, "outp": bank.east + 0.7}
+    for net, x in (("outn", x_outn), ("outp", x_outp)):
+        y, unit_y = levels[net], bank.centres[getattr(bank, net)]
+        c.rect("m3", x - 0.25, y - 0.25, x_down[net] + 0.25, y + 0.25)
+        c.rect("m3", x_down[net] - 0.25, unit_y - 0.25, x_down[net] + 0.25, y + 0.25)
+        c.via(x_down[net], unit_y, "m1", "m3")
+    x_clamp = x_outp + 2.0
+    for drain, source in (("outn", "outp"), ("outp", "outn")):
+        well = clamp_cell(c, x_clamp, y_outn + 0.3, drain, source, levels)
+        x_clamp = well[2] + 1.27 + 0.18 + 0.29 + 0.45
+    assert well[2] + 1.0 < x_down["outn"], "the clamps reach the loads' heads"
+
+    # cascode bias west under the preamplifier to the top of its string
+    y_vb = pre.ring[1] - 0.8
+    x_vb = bank.west
+    c.rect("m3", x_vb - 0.25, y_vb - 0.25, pre.east["vb"] + 0.25, y_vb + 0.25)
+    c.rect("m3", x_vb - 0.25, bank.centres[bank.vb] - 0.25, x_vb + 0.25, y_vb + 0.25)
+    c.via(x_vb, bank.centres[bank.vb], "m1", "m3")
+    spans["vb"].append(y_vb)
+    for net, x in [*pre.left.items(), *pre.east.items()]:
+        c.rect("m3", x - 0.25, min(spans[net]) - 0.25, x + 0.25, max(spans[net]) + 0.25)
+
+    # output verticals up to the StrongARM's input tracks
+    tracks = {}
+    for net, x, y, track in (("outn", x_outn, y_outn, "pn"), ("outp", x_outp, y_outp, "pp")):
         c.via(x, lg.track[track], "m2", "m3")
-        c.rect("m3", x - 0.25, y_load - 0.6, x + 0.25, max(y_drain + 0.8, lg.track[track] + 0.25))
-        spans[track] = [x - 0.25, max(lg.extent[track]) + 0.2]
+        c.rect("m3", x - 0.25, y - 0.25, x + 0.25, lg.track[track] + 0.25)
+        tracks[track] = [x - 0.25, max(lg.extent[track]) + 0.2]
 
-    # ring: p taps (vss) round the whole comparator
-    right = max(lg.right + 3.0, x_far + 1.0)
+    # ring: p taps (vss) round the whole comparator; the resistors' vss heads and the logic's vss rail to it
+    right = lg.right + 3.0
     top = y_rail + 1.2
+    assert right > bank.east + RES_HEAD + RING_CLEAR
     ring(c, 0.0, 0.0, right, top, "p")
-
-    # cascode gates to the ring
-    for source in ("d1", "d2"):
-        y = pre.points["gate_" + source]
-        c.rect("m2", pre.cascode_right - 1.0, y - 0.15, x_vss + 0.25, y + 0.15)
-        c.via(x_vss, y, "m2", "m3")
-    c.rect("m3", x_vss - 0.25, 0.0, x_vss + 0.25, pre.points["gate_d1"] + 0.25)
-    c.via(x_vss, 0.145, "m1", "m3")
-
-    # far ends of the loads and the logic's vss rail to the ring
-    for y in (y_outn, y_outp):
-        c.rect("m1", x_far - 0.5, y - 0.5, right, y + 0.5)
+    for k in bank.vss_west:
+        c.rect("m1", 0.0, bank.centres[k] - 0.4, bank.west, bank.centres[k] + 0.4)
+    c.rect("m1", bank.east - 0.6, 0.0, bank.east + 0.6, bank.centres[0])
     c.rect("m1", lg.right - 0.6, 0.0, lg.right, lg.y_vss)
 
-    # logic tracks that leave the cell: the clock and the output, each to a metal 3 pad on the right
+    # logic tracks that leave the cell: the clock and the output, each to a metal 3 pad on the east
     for net, x in (("clk", lg.right + 0.6), ("out", lg.right + 1.6)):
         track_line(c, lg, net, min(lg.extent[net]) - 0.2, x + 0.25)
         c.via(x, lg.track[net], "m2", "m3")
     for net, xs in lg.extent.items():
         if net not in ("pp", "pn", "clk", "out"):
-            spans[net] = [min(xs) - 0.2, max(xs) + 0.2]
+            tracks[net] = [min(xs) - 0.2, max(xs) + 0.2]
 
-    # each differential pair of tracks drawn to one length, the shorter one lengthened at its right end
+    # each differential pair of tracks drawn to one length, the shorter one lengthened at its east end
     for a, b in (("pp", "pn"), ("x1", "x2"), ("sq", "sqb")):
-        length = max(spans[a][1] - spans[a][0], spans[b][1] - spans[b][0])
+        length = max(tracks[a][1] - tracks[a][0], tracks[b][1] - tracks[b][0])
         for net in (a, b):
-            spans[net][1] = spans[net][0] + length
-    for net, (left, right_end) in spans.items():
-        track_line(c, lg, net, left, right_end)
+            tracks[net][1] = tracks[net][0] + length
+    for net, (west, east) in tracks.items():
+        track_line(c, lg, net, west, east)
 
     c.points = {
-        "inp": (pre.left["inp"], max(pre.spans["inp"])), "inn": (pre.left["inn"], max(pre.spans["inn"])),
-        "ib": (pre.left["ib"], max(pre.spans["ib"])), "clk": (lg.right + 0.6, lg.track["clk"]),
+        "inp": (pre.left["inp"], max(spans["inp"])), "inn": (pre.left["inn"], max(spans["inn"])),
+        "ib": (pre.left["ib"], max(spans["ib"])), "clk": (lg.right + 0.6, lg.track["clk"]),
         "out": (lg.right + 1.6, lg.track["out"]), "vdd": (pre.ring[0] + 1.5, pre.ring[1] + 0.145), "vss": (0.145, 3.0),
     }
     c.size = (right, top)
     return c
-
 
 # Ladder and tap capacitors
 
@@ -706,143 +819,123 @@ def ladder(layout):
     return c
 
 
-def tap_caps(layout):
-    """Tap capacitors on a 3 x 3 grid over one metal 3 bottom plate (vss); the rightmost column faces the ladder.
-
-        vrp vrp vrp
-        vrp vrn vrn
-        vrn vrn vcm
-    """
-    tap, vcm = SIZES["tap_cap"], SIZES["vcm_cap"]
-    assert tap["count"] == 4
-    c = Canvas(layout, "fujim_caps")
-    unit = mim_unit(layout, "tap_cap_unit", tap["w"], tap["l"])
-    small = mim_unit(layout, "vcm_cap_unit", vcm["w"], vcm["l"])
-    pitch_x, pitch_y = tap["w"] + 2.0, tap["l"] + 2.0
-    grid = {(0, 2): "vrp", (1, 2): "vrp", (2, 2): "vrp", (0, 1): "vrp", (1, 1): "vrn", (2, 1): "vrn",
-            (0, 0): "vrn", (1, 0): "vrn", (2, 0): "vcm"}
-    for (i, j), net in grid.items():
-        if net == "vcm":
-            c.place(small, i * pitch_x + tap["w"] - vcm["w"], j * pitch_y + (tap["l"] - vcm["l"]) / 2)
-        else:
-            c.place(unit, i * pitch_x, j * pitch_y)
-    c.rect("m3", -0.5, -0.5, 3 * pitch_x - 1.5, 3 * pitch_y - 1.5)
-
-    # top plates of a net joined on metal 4 across the gaps
-    links = [((0, 2), (1, 2)), ((1, 2), (2, 2)), ((0, 2), (0, 1)), ((1, 1), (2, 1)), ((0, 0), (1, 0)), ((1, 1), (1, 0))]
-    for (i, j), (k, m) in links:
-        if j == m:
-            x, y = max(i, k) * pitch_x, j * pitch_y + tap["l"] / 2
-            c.rect("m4", x - 2.2, y - 5.0, x + 0.2, y + 5.0)
-        else:
-            x, y = i * pitch_x + tap["w"] / 2, max(j, m) * pitch_y
-            c.rect("m4", x - 5.0, y - 2.2, x + 5.0, y + 0.2)
-    right = 2 * pitch_x + tap["w"]
-    c.points = {"vrp": (right - 0.1, 2 * pitch_y + tap["l"] / 2), "vrn": (right - 0.1, pitch_y + tap["l"] / 2),
-                "vcm": (right - 0.1, tap["l"] / 2)}
-    c.size = (right, 2 * pitch_y + tap["l"])
-    return c
 
 
 # Top cell
 
 def core(layout):
-    """fujim_core: cmp_lo at the bottom, cmp_hi upside down over it, the tap capacitors and the ladder above.
-
-    Both comparators are mirrored so that their inputs face a column of vertical metal 4 lanes on the right.
-    """
+    """fujim_core: cmp_hi mirrored on the west and cmp_lo on the east, their inputs facing a column of metal 4 lanes
+    between them; the ladder and the tap capacitors over them."""
     top = Canvas(layout, "fujim_core")
-    comp, lad, caps = comparator(layout), ladder(layout), tap_caps(layout)
-    width, height = comp.size
-    top.place(comp, width, 0.0, rotation=180, mirror=True)
-    # the two rings overlap along their shared side, so that their contacts coincide
-    flip = 2 * height - 0.29
-    top.place(comp, width, flip, rotation=180)
-    cells = {"lo": lambda x, y: (width - x, y), "hi": lambda x, y: (width - x, flip - y)}
-    y_caps = flip + 3.0
-    top.place(caps, 0.0, y_caps)
-    x_ladder = caps.size[0] + 2.5
-    top.place(lad, x_ladder, y_caps)
+    hi, lo, lad = comparator(layout, "hi"), comparator(layout, "lo"), ladder(layout)
+    tap, vcm = SIZES["tap_cap"], SIZES["vcm_cap"]
+    tap_cap = mim_unit(layout, "tap_cap_unit", tap["w"], tap["l"])
+    vcm_cap = mim_unit(layout, "vcm_cap_unit", vcm["w"], vcm["l"])
 
-    def at(cell, name, dx=0.0, dy=0.0):
-        x, y = cell.points[name]
-        base = (0.0, y_caps) if cell is caps else (x_ladder, y_caps)
-        return base[0] + x + dx, base[1] + y + dy
-
-    # lanes on the right, each from its lowest to its highest connection
-    lane = {net: width + 1.5 + k * 1.5 for k, net in enumerate(["vrn", "vrp", "atb", "ib_hi", "ib_lo", "vdd", "vss"])}
+    # lanes between the comparators; at each pin height the two sides reach lanes that do not overlap
+    x_hi = hi.size[0]
+    names = ["vrp", "ib_hi", "atb", "vdd", "vss", "ib_lo", "vrn"]
+    lane = {net: x_hi + 1.5 + 1.5 * k for k, net in enumerate(names)}
+    x_lo = lane[names[-1]] + 1.5
+    top.place(hi, x_hi, 0.0, rotation=180, mirror=True)
+    top.place(lo, x_lo, 0.0)
+    cells = {"hi": (hi, lambda x, y: (x_hi - x, y), x_hi + 0.5), "lo": (lo, lambda x, y: (x_lo + x, y), x_lo - 0.5)}
     lane_width = {"vdd": 1.0, "vss": 1.0}
     reach = {net: [0.0] for net in lane}
     reach["vrn"], reach["vrp"] = [], []
 
-    def to_lane(net, x_pin, y, low):
-        """From a pin inside a comparator out to a lane: metal 4 over the comparator, metal 3 beyond it."""
-        top.via(x_pin, y, low, "m4")
-        top.rect("m4", x_pin - 0.25, y - 0.25, width + 0.75, y + 0.25)
-        top.via(width + 0.5, y, "m3", "m4")
-        top.rect("m3", width + 0.25, y - 0.25, lane[net] + 0.25, y + 0.25)
-        top.via(lane[net], y, "m3", "m4")
-        reach[net].append(y)
-
-    wiring = {"lo": {"inp": "vrn", "inn": "atb", "ib": "ib_lo", "vdd": "vdd"},
-              "hi": {"inp": "atb", "inn": "vrp", "ib": "ib_hi", "vdd": "vdd"}}
+    wiring = {"hi": {"inp": "atb", "inn": "vrp", "ib": "ib_hi", "vdd": "vdd", "vss": "vss"},
+              "lo": {"inp": "vrn", "inn": "atb", "ib": "ib_lo", "vdd": "vdd", "vss": "vss"}}
     for side, pins in wiring.items():
+        comp, place, x_edge = cells[side]
         for pin, net in pins.items():
-            x, y = cells[side](*comp.points[pin])
-            to_lane(net, x, y, "m1" if pin == "vdd" else "m3")
-        x, y = cells[side](*comp.points["vss"])
-        top.via(x, y, "m1", "m3")
-        top.rect("m3", x, y - 0.25, lane["vss"] + 0.25, y + 0.25)
-        top.via(lane["vss"], y, "m3", "m4")
-        reach["vss"].append(y)
+            x, y = place(*comp.points[pin])
+            if pin == "vss":
+                top.via(x, y, "m1", "m3")
+                top.rect("m3", min(x, lane[net]) - 0.25, y - 0.25, max(x, lane[net]) + 0.25, y + 0.25)
+                top.via(lane[net], y, "m3", "m4")
+                reach[net].append(y)
+                continue
+            # metal 4 over the comparator, metal 3 beyond it
+            top.via(x, y, "m1" if pin == "vdd" else "m3", "m4")
+            top.rect("m4", min(x, x_edge) - 0.25, y - 0.25, max(x, x_edge) + 0.25, y + 0.25)
+            top.via(x_edge, y, "m3", "m4")
+            top.rect("m3", min(x_edge, lane[net]) - 0.25, y - 0.25, max(x_edge, lane[net]) + 0.25, y + 0.25)
+            top.via(lane[net], y, "m3", "m4")
+            reach[net].append(y)
 
-    # ladder taps: vrn and vrp up to their capacitors and out to their lanes, vcm across to its capacitor
-    for net, dx in (("vrn", -0.5), ("vrp", 0.5)):
-        x, y = at(lad, net, dx)
-        top.via(x, y, "m1", "m4")
-        x_cap, y_cap = at(caps, net)
-        top.rect("m4", x - 0.25, y - 0.25, x + 0.25, y_cap + 0.25)
-        top.rect("m4", x_cap - 0.5, y_cap - 0.25, x + 0.25, y_cap + 0.25)
-        top.rect("m4", x - 0.25, y - 0.25, lane[net] + 0.25, y + 0.25)
-        reach[net].append(y)
-    x, y = at(lad, "vcm")
+    # clock: metal 4 down from each comparator's pad, metal 3 along the bottom between them
+    y_clk = 0.6
+    ends = []
+    for side in ("hi", "lo"):
+        comp, place, _ = cells[side]
+        x, y = place(*comp.points["clk"])
+        top.via(x, y, "m3", "m4")
+        top.rect("m4", x - 0.25, y_clk - 0.25, x + 0.25, y + 0.25)
+        top.via(x, y_clk, "m3", "m4")
+        ends.append(x)
+        x, y = place(*comp.points["out"])
+        top.via(x, y, "m3", "m4")
+        top.rect("m4", x - 0.25, 0.0, x + 0.25, y + 0.25)
+        top.label("m4", side, x, 0.3)
+    top.rect("m3", min(ends) - 0.25, y_clk - 0.25, max(ends) + 0.25, y_clk + 0.25)
+    top.label("m3", "clk", lane["vss"], y_clk)
+
+    # ladder over cmp_hi against the lanes, the vcm capacitor west of it, vrp's and vrn's over cmp_lo
+    y_caps = max(hi.size[1], lo.size[1]) + 3.0
+    x_ladder = x_hi - lad.size[0]
+    top.place(lad, x_ladder, y_caps)
+    x_vcm = x_ladder - 2.0 - vcm["w"]
+    top.place(vcm_cap, x_vcm, y_caps + 0.5)
+    x_vrp = x_lo + 0.5
+    x_vrn = x_vrp + tap["w"] + 2.0
+    for x in (x_vrp, x_vrn):
+        top.place(tap_cap, x, y_caps + 0.5)
+
+    def at(name):
+        x, y = lad.points[name]
+        return x_ladder + x, y_caps + y
+
+    # vrp: metal 4 from its tap east over the lanes to its capacitor
+    x, y = at("vrp")
     top.via(x, y, "m1", "m4")
-    x_cap, _ = at(caps, "vcm")
-    top.rect("m4", x_cap - 0.5, y - 0.25, x + 0.25, y + 0.25)
+    top.rect("m4", x - 0.25, y - 0.25, x_vrp + 0.6, y + 0.25)
+    reach["vrp"].append(y)
+
+    # vrn: metal 3 from its tap under the vrp lane to its own; its capacitor is fed from below, under vrp's
+    x, y = at("vrn")
+    top.via(x, y, "m1", "m3")
+    top.rect("m3", x - 0.25, y - 0.25, lane["vrn"] + 0.25, y + 0.25)
+    top.via(lane["vrn"], y, "m3", "m4")
+    reach["vrn"].append(y)
+    y_gap = y_caps - 1.5
+    x_feed = x_vrn + tap["w"] / 2
+    top.rect("m4", lane["vrn"] - 0.25, y_gap - 0.25, x_feed + 0.25, y_gap + 0.25)
+    top.rect("m4", x_feed - 0.25, y_gap - 0.25, x_feed + 0.25, y_caps + 1.5)
+    reach["vrn"].append(y_gap)
+
+    # vcm west to its capacitor; vref labelled at its tap
+    x, y = at("vcm")
+    top.via(x, y, "m1", "m4")
+    top.rect("m4", x_vcm + vcm["w"] - 0.5, y - 0.25, x + 0.25, y + 0.25)
     top.label("m4", "vcm", x, y)
-    x, y = at(lad, "vref")
+    x, y = at("vref")
     top.via(x, y, "m1", "m4")
     top.label("m4", "vref", x, y)
 
-    # vss: the ladder's ring to its lane, the capacitors' bottom plate to the ladder's ring
-    x, y = at(lad, "vss")
-    top.via(x, y, "m1", "m3")
-    top.rect("m3", x, y - 0.25, lane["vss"] + 0.25, y + 0.25)
-    top.via(lane["vss"], y, "m3", "m4")
-    reach["vss"].append(y)
-    y = y_caps + 3.0
-    top.rect("m3", caps.size[0], y - 0.5, x_ladder + 0.4, y + 0.5)
-    top.via(x_ladder + 0.145, y, "m1", "m3")
+    # vss: one metal 3 strip under the capacitors' bottom plates and the ladder's ring, fed from its lane
+    y_strip = y_caps - 2.4
+    top.rect("m3", x_vcm - 0.5, y_strip, x_vrn + tap["w"] + 0.5, y_caps + 0.1)
+    top.rect("m3", x_vrp + tap["w"], y_caps, x_vrn, y_caps + tap["l"] + 1.0)
+    top.via(x_ladder + lad.size[0] / 2, y_caps + 0.145, "m1", "m3")
+    top.via(lane["vss"], y_strip + 0.5, "m3", "m4")
+    reach["vss"].append(y_strip + 0.5)
 
     for net, x in lane.items():
         half = lane_width.get(net, 0.5) / 2
         top.rect("m4", x - half, min(reach[net]) - 0.25, x + half, max(reach[net]) + 0.25)
         if min(reach[net]) == 0.0:
             top.label("m4", net, x, 0.3)
-
-    # clock and outputs: metal 4 straight down to the lower edge
-    clk_lo, clk_hi = cells["lo"](*comp.points["clk"]), cells["hi"](*comp.points["clk"])
-    out_lo, out_hi = cells["lo"](*comp.points["out"]), cells["hi"](*comp.points["out"])
-    for x, y in (clk_lo, clk_hi, out_lo, out_hi):
-        top.via(x, y, "m3", "m4")
-    top.rect("m4", clk_hi[0] - 0.25, 0.0, clk_hi[0] + 0.25, clk_hi[1] + 0.25)
-    top.rect("m4", out_lo[0] - 0.25, 0.0, out_lo[0] + 0.25, out_lo[1] + 0.25)
-    x_hi = out_hi[0] - 1.0
-    top.rect("m4", x_hi - 0.25, out_hi[1] - 0.25, out_hi[0] + 0.25, out_hi[1] + 0.25)
-    top.rect("m4", x_hi - 0.25, 0.0, x_hi + 0.25, out_hi[1] + 0.25)
-    top.label("m4", "clk", clk_hi[0], 0.3)
-    top.label("m4", "lo", out_lo[0], 0.3)
-    top.label("m4", "hi", x_hi, 0.3)
     extent = top.cell.dbbox()
     top.rect("boundary", extent.left, extent.bottom, extent.right, extent.top)
     return top
