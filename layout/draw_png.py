@@ -19,4 +19,5 @@ for layer in view.each_layer():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(target, 1000, 880)
+extent = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(target, 1000, int(1000 * extent.height() / extent.width()) + 40)
