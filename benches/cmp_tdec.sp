@@ -31,6 +31,8 @@ vclk clks 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 rclk clks clka 50
 xcb clka 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xcbb clka 0 0 vdd vdd clk_bias sky130_fd_sc_hd__clkbuf_2
+* the bias block is not drawn: its schematic feeds the core in every configuration
+.include ip/fujim_bias.spice
 xbias vdd 0 vcm clk_bias vdd ib_ota ib_buf ib_hi ib_lo io fujim_bias
 xlota ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
