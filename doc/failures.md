@@ -139,3 +139,12 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     against 1.7 in the schematic). Fix: narrower regions, a tighter column grid and buses,
     8.2 ns. Couplings from the clock and the latch into the StrongARM's outputs left an
     offset near 1 mV, reduced by shields and free columns to 0.2 to 0.9 mV.
+34. **Second drawing, for the two preamplifier variants: metal spacing at the vss pins**
+    (m3.2, two via pads 0.145 um apart) and a 1 um notch between two capacitor bottom plates
+    (Magic's met3.3c). Fix: vss runs on m3 straight from its pin to its lane, and the notch is
+    filled, so both plates share vss.
+35. **The core's decision bench could not be judged on the extraction alone.** Once the bench
+    took its bias currents from fujim_bias, a cell of the configuration with no layout, the
+    row counted as met on the schematic. Fix: the deck includes the bias block's schematic
+    itself, so the core configuration lists only the drawn core; sign-off notes the bench's
+    kit devices that lie in no layout.
