@@ -9,6 +9,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc ff_hot_lowv
 CROSSING_BENCHES := bias_start bias_loop tri_loop buf_ac bus_switch cmp_tdec cmp_thr
 JOBS ?= 4
+CROSSINGS_LOG ?= build/crossings.log
 
 .PHONY: all rtl layout sim test pytest signoff budget stim mutants crossings mismatch clean
 all: rtl layout
@@ -46,19 +47,26 @@ test: pytest signoff
 mutants:
 	$(PYTHON) tests/mutants.py
 
-# outside CI: each block's shortest bench once at every crossing; output in build/crossings.log
+# outside CI: each block's shortest bench once at every crossing, the crossings side by side
+# (one thread a run, one folder a crossing); output in $(CROSSINGS_LOG)
 crossings: rtl layout
-	@set -e; : > build/crossings.log; for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
-	  echo "== signoff sim crossings/fujim_crossings.toml $$b --corner $$c" | tee -a build/crossings.log; \
-	  signoff sim crossings/fujim_crossings.toml $$b --corner $$c -j $(JOBS) 2>&1 | tee -a build/crossings.log; \
-	done; done
+	@mkdir -p build/crossings; for c in $(CROSSINGS); do \
+	  ( for b in $(CROSSING_BENCHES); do \
+	      echo "== signoff sim crossings/fujim_crossings.toml $$b --corner $$c"; \
+	      signoff sim crossings/fujim_crossings.toml $$b --corner $$c -j 1 --out build/crossings/$$c 2>&1; \
+	    done > build/crossings/$$c.log ) & \
+	done; wait; for c in $(CROSSINGS); do cat build/crossings/$$c.log; done > $(CROSSINGS_LOG); \
+	grep -E '^(==|row)' $(CROSSINGS_LOG)
 
-# outside CI: the whole monitor over four fixed-seed mismatch samples at tt and ff_hot
+# outside CI: the whole monitor over four fixed-seed mismatch samples at tt and at ff_hot, both
+# corners side by side with $(JOBS) threads each; output in build/mismatch.log
 mismatch: rtl layout
-	@set -e; : > build/mismatch.log; for c in tt ff_hot; do \
-	  echo "== signoff sim signoff/fujim.toml top --corner $$c --samples 4" | tee -a build/mismatch.log; \
-	  signoff sim signoff/fujim.toml top --corner $$c --samples 4 -j $(JOBS) 2>&1 | tee -a build/mismatch.log; \
-	done
+	@mkdir -p build/mismatch; for c in tt ff_hot; do \
+	  ( echo "== signoff sim signoff/fujim.toml top --corner $$c --samples 4"; \
+	    signoff sim signoff/fujim.toml top --corner $$c --samples 4 -j $(JOBS) --out build/mismatch/$$c 2>&1 ) \
+	    > build/mismatch/$$c.log & \
+	done; wait; cat build/mismatch/tt.log build/mismatch/ff_hot.log > build/mismatch.log; \
+	grep -E '^(==|row|top)' build/mismatch.log
 
 clean:
 	rm -rf build
