@@ -1,15 +1,12 @@
 FUJIM bias loops: phase margin of each V-to-I loop, output currents, Io ripple
-* Xa: fujim_bias_core with the vcm/R loop broken at DC only between xr and its OTA sense gate
-*     (xr_s driven by xr through a 1 Gohm / 1 F low-pass plus the AC source); T = -v(xr)/v(xr_s).
-* Xm: fujim_bias_core with the beta-multiplier's positive loop broken at DC only at the nfet
-*     mirror gate (bn to bn_r); T = +v(bn)/v(bn_r). Its margin: the loop stays below unity gain
-*     at every frequency (bm_loop_max); bm_pm_deg is printed as 180 when |T| never reaches 1.
-*     Xa and Xm run with clk held low (the switched loop idle): the AC runs see gc unregulated.
-* Xs: fujim_bias, clk running. The switched loop is measured in transient: eight sines of 1 mV
-*     on vcm from 20 us (multiples of 50 kHz, from 100 to 800 kHz), closed-loop H = X2(f)/VCM(f)
-*     from DFTs (phasors as sums of v cos and v sin, whose ratio is the conjugate: the phase is negated) over 25-45 us (exactly 400 clock periods), loop gain T = H/(1-H) (x2 feeds back to the
-*     OTA's inverting side with unity gain), crossover and phase interpolated in log f.
-* Outputs loaded by diode-connected pfets at vdd like their consumers'.
+* Xa, Xm: fujim_bias_core in AC with clk held low. Xa breaks the vcm/R loop at DC only between xr
+* and its sense gate, T = -v(xr)/v(xr_s). Xm breaks the beta multiplier's positive loop at the
+* nfet mirror gate, T = v(bn)/v(bn_r); it must stay below unity at every frequency.
+* Xs: fujim_bias_core with clk running. The switched-capacitor loop is broken at the OTA's sense
+* gate: x2_s = x2 + eight 1 mV tones from 8 us (multiples of 50 kHz, 50-800 kHz), and
+* T = -X2(f)/X2S(f) from DFTs over 12-32 us (whole periods of every tone and of clk).
+* Xo: fujim_bias itself with clk running, for the output currents and the Io ripple.
+* Outputs are loaded by diode-connected pfets like their consumers'.
 vdd vdd 0 {vdd}
 vcms vcms 0 0.5
 rcm vcms vcm 30k
@@ -18,21 +15,18 @@ vcklo cklo 0 0
 vck cks 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
 rck cks cka 100
 Xbk cka 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
-* --- AC instances (own vcm from a quiet 0.5 V through 30 kohm) ---
-ra vcms vcma 30k
-ca vcma 0 2p
-Xa vdd 0 vcma cklo vdd aota abuf ahi alo aio abn abn axr axs fujim_bias_core
-* DC-only break: axs = (axr low-passed at 1e-10 Hz) + ac source
+
+* ---- AC instances ----
+Xa vdd 0 vcm cklo vdd aota abuf ahi alo aio abn abn axr axs ax2 ax2 fujim_bias_core
 Rla axr alp 1G
 Cla alp 0 1
 Ela axs ainj alp 0 1
 Vai ainj 0 dc 0 ac 1
-Xm vdd 0 vcma cklo vdd mota mbuf mhi mlo mio mbn mbr mxr mxr fujim_bias_core
+Xm vdd 0 vcm cklo vdd mota mbuf mhi mlo mio mbn mbr mxr mxr mx2 mx2 fujim_bias_core
 Rlm mbn mlp 1G
 Clm mlp 0 1
 Elm mbr minj mlp 0 1
 Vmi minj 0 dc 0 ac 1
-* loads of the AC instances
 XDa1 aota aota vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDa2 abuf abuf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDa3 ahi ahi vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,11 +37,19 @@ XDm2 mbuf mbuf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XDm3 mhi mhi vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDm4 mlo mlo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDm5 mio mio vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* --- transient instance: tones on vcm from 20 us ---
-Bt vst vcms v = 0.5e-3*0 + (time > 20e-6 ? 1e-3*(sin(2*3.14159265358979*250e3*(time-20e-6)) + sin(2*3.14159265358979*100e3*(time-20e-6)) + sin(2*3.14159265358979*150e3*(time-20e-6)) + sin(2*3.14159265358979*200e3*(time-20e-6)) + sin(2*3.14159265358979*300e3*(time-20e-6)) + sin(2*3.14159265358979*400e3*(time-20e-6)) + sin(2*3.14159265358979*600e3*(time-20e-6)) + sin(2*3.14159265358979*800e3*(time-20e-6))) : 0)
-rcs vst vcmt 30k
-ccs vcmt 0 2p
-Xs vdd 0 vcmt clk vdd nota nbuf nhi nlo nio fujim_bias
+
+* ---- switched-capacitor loop in transient ----
+.param ta=1e-3 t0=8e-6
+Bt sx2s sx2 v = time > t0 ? ta*(sin(2*pi*50e3*(time-t0)) + sin(2*pi*100e3*(time-t0)) + sin(2*pi*150e3*(time-t0)) + sin(2*pi*200e3*(time-t0)) + sin(2*pi*300e3*(time-t0)) + sin(2*pi*400e3*(time-t0)) + sin(2*pi*600e3*(time-t0)) + sin(2*pi*800e3*(time-t0))) : 0
+Xs vdd 0 vcm clk vdd sota sbuf shi slo sio sbn sbn sxr sxr sx2 sx2s fujim_bias_core
+XDs1 sota sota vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDs2 sbuf sbuf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDs3 shi shi vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDs4 slo slo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDs5 sio sio vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---- the bias itself, output currents ----
+Xo vdd 0 vcm clk vdd nota nbuf nhi nlo nio fujim_bias
 vm1 vdd m1 0
 vm2 vdd m2 0
 vm5 vdd m5 0
@@ -56,6 +58,7 @@ XD2 nbuf nbuf m2 m2 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
 XD3 nhi nhi vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD4 nlo nlo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD5 nio nio m5 m5 sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 .control
 op
 ac dec 40 100 1e9
@@ -72,19 +75,15 @@ echo "vr_fc_mhz = $&fa_mhz"
 let mm = mag(tm)
 let bm_loop_max = vecmax(mm)
 echo "bm_loop_max = $&bm_loop_max"
-let bm_pm_deg = 0
-if bm_loop_max  lt  1
-  let bm_pm_deg = 180
-  echo "bm_pm_deg = $&bm_pm_deg"
-end
-* --- switched loop, transient (Xa, Xm idle) ---
-save v(vcmt) v(xs.xcore.x2) i(vm1) i(vm2) i(vm5)
-tran 2n 45u
-meas tran iota avg i(vm1) from=15u to=20u
-meas tran ibuf avg i(vm2) from=15u to=20u
-meas tran iio avg i(vm5) from=15u to=20u
-meas tran iomax max i(vm5) from=15u to=20u
-meas tran iomin min i(vm5) from=15u to=20u
+
+* ---- switched-capacitor loop ----
+save v(sx2) v(sx2s) i(vm1) i(vm2) i(vm5)
+tran 2n 32u
+meas tran iota avg i(vm1) from=28u to=32u
+meas tran ibuf avg i(vm2) from=28u to=32u
+meas tran iio avg i(vm5) from=28u to=32u
+meas tran iomax max i(vm5) from=28u to=32u
+meas tran iomin min i(vm5) from=28u to=32u
 let ib_ua = abs(ibuf)*1e6
 let ibota_ua = abs(iota)*1e6
 let io_ua = abs(iio)*1e6
@@ -93,12 +92,12 @@ echo "ib_ua = $&ib_ua"
 echo "ibota_ua = $&ibota_ua"
 echo "io_ua = $&io_ua"
 echo "ripple_pct = $&ripple_pct"
-linearize v(vcmt) v(xs.xcore.x2)
-let tt0 = time - 25e-6
-let w = (time  ge  25e-6)  and  (time  lt  45e-6)
-let xv = v(xs.xcore.x2)
-let cv = v(vcmt)
-compose fr values 100e3 150e3 200e3 250e3 300e3 400e3 600e3 800e3
+linearize v(sx2) v(sx2s)
+let tt0 = time - 8e-6
+let w = (time  ge  12e-6)  and  (time  lt  32e-6)
+let xv = v(sx2)
+let cv = v(sx2s)
+compose fr values 50e3 100e3 150e3 200e3 300e3 400e3 600e3 800e3
 let tmag = fr*0
 let tph = fr*0
 let k = 0
@@ -110,12 +109,8 @@ while k  lt  8
   let xi = mean(xv*sn)
   let cr = mean(cv*cs)
   let ci = mean(cv*sn)
-  let hr = (xr*cr + xi*ci)/(cr*cr + ci*ci)
-  let hi = (xi*cr - xr*ci)/(cr*cr + ci*ci)
-  let dr = 1 - hr
-  let di = -hi
-  let tr = (hr*dr + hi*di)/(dr*dr + di*di)
-  let ti = (hi*dr - hr*di)/(dr*dr + di*di)
+  let tr = -(xr*cr + xi*ci)/(cr*cr + ci*ci)
+  let ti = -(xi*cr - xr*ci)/(cr*cr + ci*ci)
   let tmag[k] = sqrt(tr*tr + ti*ti)
   let tph[k] = -180/pi*cph(tr + j(ti))
   let k = k + 1
@@ -144,6 +139,12 @@ while k  lt  7
   end
   let k = k + 1
 end
+* a regulating loop has its gain well above 1 at the lowest tone
+let g0 = tmag[0]
+if g0  lt  2
+  let found = 0
+  echo "switched-capacitor loop: loop gain $&g0 at 50 kHz, not a regulating loop"
+end
 if found  gt  0.5
   let sc_fc_khz = sc_fc/1e3
   echo "sc_pm_deg = $&sc_pm_deg"
@@ -155,7 +156,11 @@ if found  gt  0.5
       let pm = sc_pm_deg
     end
     echo "pm_deg = $&pm"
+  else
+    echo "beta multiplier loop gain reaches $&bmx: no margin printed"
   end
+else
+  echo "switched-capacitor loop: no crossover between 50 and 800 kHz"
 end
 .endc
 .end

@@ -1,10 +1,10 @@
 FUJIM bias start-up: supply ramp from 0 with clk running
-* Supply 0 to vdd in 1 us. vcm from 0.5 V through 30 kohm with the ladder's 2 pF (the ladder tap
-* comes up with the supply: its source follows the ramp). clk 20 MHz through a clkbuf_4.
-* Each output is loaded by a diode-connected pfet at vdd like its consumer's; the current through
-* each is measured. t_start_us = time after the end of the ramp until every output current stays
-* within 5 % of its final value (mean over 30-35 us). The figure is printed only if every current
-* has reached its band and stays in it over the last 10 us.
+* Supply 0 to vdd in 1 us. vcm from 0.5 V through 30 kohm with the ladder's 2 pF, ramped with the
+* supply. clk 20 MHz through a clkbuf_4. Each output is loaded by a diode-connected pfet like its
+* consumer's, and its current is measured. Each output's settling time is the time after the end
+* of the ramp from which it stays within 5 % of its final value (mean over 30-35 us); t_start_us is
+* the longest, printed only when every output has settled. io_peak_pct is Io's largest excess
+* over its final value anywhere in the run.
 vdd vdd 0 {vdd}
 * the block runs from vsup, which ramps from 0 to vdd in 1 us; vdd loads only rl
 rl vdd 0 1meg
@@ -16,7 +16,7 @@ vck cks 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
 rck cks cka 100
 Xbk cka 0 0 vsup vsup clk sky130_fd_sc_hd__clkbuf_4
 Xb vsup 0 vcm clk vsup nota nbuf nhi nlo nio fujim_bias
-* consumers' diodes (fcota and buffer/preamp: pfet W=4 L=1; triangle io: pfet W=8 L=2)
+* consumers' diodes (fcota, buffer and preamps: pfet W=4 L=1; triangle io: pfet W=8 L=2)
 vm1 vsup m1 0
 vm2 vsup m2 0
 vm3 vsup m3 0
@@ -42,6 +42,26 @@ foreach k 1 2 3 4 5
     let ok = 0
   else
     meas tran tk when e=0.05 cross=LAST
+    let tk_us = (tk - 1u)*1e6
+    if $k = 1
+      echo "t_ota_us = $&tk_us"
+    end
+    if $k = 2
+      echo "t_buf_us = $&tk_us"
+    end
+    if $k = 3
+      echo "t_hi_us = $&tk_us"
+    end
+    if $k = 4
+      echo "t_lo_us = $&tk_us"
+    end
+    if $k = 5
+      echo "t_io_us = $&tk_us"
+      let ex = ik/fin - 1
+      meas tran expk max ex from=0 to=35u
+      let io_peak_pct = 100*expk
+      echo "io_peak_pct = $&io_peak_pct"
+    end
     if tk  gt  tmax
       let tmax = tk
     end
