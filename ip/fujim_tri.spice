@@ -1,168 +1,225 @@
-* fujim_tri: triangle generator. Inverting switched-current integrator around fujim_fcota
-* (+ input at vcm), push Io always, pull 2 Io steered into the summing node while tclk is high,
-* C = 4 pF MIM with Rz in series (nulls the Io/Gm corner step), PI servo on the pull sink
-* holding the mean of out at vcm, and a fast-acquisition mode while fast is high.
-* Ports: vdd vss tclk vcm io ib fast out
-* io: Io = vcm f_clk Csc (8.4 uA) sunk by fujim_bias, terminated here in a pfet diode.
-* ib: constant-gm 10 uA sunk by fujim_bias, terminated in the OTA's pfet diode.
-* VA = vcm (256/27) Csc / (4 C): a ratio of MIM capacitors.
+* fujim_tri: triangle generator, a switched-current integrator with a midpoint servo
+* io ends in a pfet diode here (Io = f_clk Csc vcm from fujim_bias), ib in the OTA's diode.
+* VA = vcm (256/27) Csc / (4 C), a ratio of MIM capacitors.
 .include fujim_fcota.spice
 
-* fujim_tri_core carries two loop-break pairs for the loop benches, tied in fujim_tri:
-*   sum / inn: summing node / OTA inverting gate; vsd / vsg: servo integrator / servo device gate.
 .subckt fujim_tri vdd vss tclk vcm io ib fast out
-Xcore vdd vss tclk vcm io ib fast out sum sum vs vs fujim_tri_core
+Xcore vdd vss tclk vcm io ib fast out sum sum sm sm vcm sum sum fujim_tri_core
 .ends fujim_tri
 
-.subckt fujim_tri_core vdd vss tclk vcm io ib fast out sum inn vsd vsg
+* The core carries the loop breaks of tri_loop, tied in fujim_tri: sum/inn (summing node and the
+* OTA's inverting gate), sm/smg (the held midpoint and every servo transconductor's gate on it),
+* vr (every servo transconductor's reference gate, tied to vcm), and svp, svn (the integral
+* path's two output drains, which join sum).
+.subckt fujim_tri_core vdd vss tclk vcm io ib fast out sum inn sm smg vr svp svn
+
 * ---- integrator ----
 Xota vdd vss vcm inn out ib fujim_fcota
-XRZ out nz vss sky130_fd_pr__res_high_po w=1 l=20
-* Rz about 6.5 kohm: the corner step at out was smallest here in a sweep of l (12-34 um) at tt: 5 mV left,
-* from the OTA's large-signal step (its branches carry 10 uA against Io = 8.4 uA)
+* Rz about 1/Gm: cancels the OTA's input step at each current reversal
+XRZ out nz vss sky130_fd_pr__res_high_po w=1 l=11.7
+* C 4.0 pF
 XC nz sum sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
-* C 4.0 pF: VA = 0.5 (256/27) 0.84 pF / (4 C) = 0.25 V
-* ---- currents from io ----
-* io diode: 8.4 uA at W/L 4, L=2 for low channel-length modulation
+* own compensation: 0.5 pF keeps the OTA's output pole dominant with the multiplexer open
+XCO out vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+
+* ---- push Io, fixed pull 2 Io ----
 XMI io io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* push Io into the summing node, 1:1
 XMP sum io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* fixed part of the pull, 1.9 Io: the servo adds about 0.1 Io, so its range covers mirror and duty errors
-XMF nf io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=15.2 nf=1 ad=4.408 as=4.408 pd=30.98 ps=30.98
-* nfet diode of the pull mirror: W/L 8, Vdsat about 0.13 V at 2 Io
-XMNF nf nf vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* pull sink 1:1: 2 Io with the servo's share
-XMNS sk nf vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* current steering of the pull: both switches stay saturated, sk held at vh - Vgs
-* steers 2 Io into the summing node while tclk is high
+XMF ng io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16.5 nf=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
+* pull mirror: XMC replicates the steering switch, so the diode's drain x sits at sk's level
+XMC ng vh x vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNF x ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNS sk ng vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---- current steering of the pull ----
+* into the summing node while tclk is high, to vdd while it is low
 XMA sum pa sk vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* steers it to vdd while tclk is low
 XMB vdd pb sk vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vh: gate level of the steering switches = Vgs at their density + 0.25 V
-* Io/2 into the vh replica
+* vh: Vgs of the switches at their density plus 0.25 V across RH
 XMPH vh io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* quarter-width replica of XMA at a quarter of 2 Io
 XMH vh vh nh vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RH 60 kohm
 XRH nh vss vss sky130_fd_pr__res_high_po w=0.5 l=85
-* RH about 60 kohm: 4.2 uA x 60 k = 0.25 V sets sk above the sink's Vdsat, below sum - Vdsat
 XCH vh vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-* 0.5 pF holds vh while the drivers switch the steering gates
-* tclk buffer (full swing) and the reduced-swing drivers at vh
-* tclk inverter
+* tclk buffer
 XI1P t1b tclk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tclk inverter
 XI1N t1b tclk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second inverter
 XI2P t1 t1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* second inverter
 XI2N t1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* driver of XMA from vh: pa high while tclk is high
+* switch drivers swinging to vh; weak pull-downs, so both switches overlap at each edge and sk
+* never floats
 XDAP pa t1b vh vh sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* driver of XMA: weak pull-down, so that both switches overlap at each edge and sk never floats
 XDAN pa t1b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* driver of XMB from vh: pb high while tclk is low
 XDBP pb t1 vh vh sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* driver of XMB: weak pull-down (overlap)
 XDBN pb t1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- servo: ripple filter, proportional and integral transconductors ----
-XRF1 out mf1 vss sky130_fd_pr__res_high_po w=0.5 l=290
-XRF2 mf1 mf2 vss sky130_fd_pr__res_high_po w=0.5 l=290
-XRF3 mf2 mf3 vss sky130_fd_pr__res_high_po w=0.5 l=290
-XRF4 mf3 mf4 vss sky130_fd_pr__res_high_po w=0.5 l=290
-XRF5 mf4 mf vss sky130_fd_pr__res_high_po w=0.5 l=290
-* RF 5 x 200 kohm = 1 Mohm with CF: ripple pole about 80 kHz (fc/25)
-XCF mf vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
-* CF 2 pF
-* fast: shorts RF1-RF4, ripple pole to about 400 kHz (the only effect of fast)
-XFTN out fast mf4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fast: transmission gate, pfet half
-XFTP out fastb mf4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fast inverter
-XFIP fastb fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fast inverter
-XFIN fastb fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* proportional path Gp about 1 uS, output current straight into the pull diode nf
-* tail 1 uA from the ib diode (W/L 0.25 of W/L 4 over 10)
-XGPT gpt ib vdd vdd sky130_fd_pr__pfet_01v8 L=1.7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pair W/L 0.42/8: gm about 1.3 uS; mf up -> less pull
-XGP1 nf mf gpt gpt sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pair, vcm side
-XGP2 gpd vcm gpt gpt sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mirror diode
-XGP3 gpd gpd vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* mirror output into nf
-XGP4 nf gpd vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* integral path Gi about 0.15 uS into CS at vsd
-* tail about 70 nA: stack of two W/L 0.42/8 (L 16) from the ib diode
-XGITa git1 ib vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* tail stack
-XGITb git ib git1 vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long pair, mf side: stack of four W/L 0.42/8 (L 32), gm about 0.17 uS
-XGI1a gi1a mf git git sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stack
-XGI1b gi1b mf gi1a git sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stack
-XGI1c gi1c mf gi1b git sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stack
-XGI1d gid mf gi1c git sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pair, vcm side: mf up -> vsd up -> less pull
-XGI2a gi2a vcm git git sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stack
-XGI2b gi2b vcm gi2a git sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stack
-XGI2c gi2c vcm gi2b git sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stack
-XGI2d vsd vcm gi2c git sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mirror diode
-XGI3 gid gid vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* mirror output
-XGI4 vsd gid vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCS vsd vdd sky130_fd_pr__cap_mim_m3_1 W=100 L=100
-* CS 20 pF to vdd, so that vsd starts at vdd at power-up with the servo device off (pull 1.9 Io,
-* a small shortfall) instead of fully on; integral zero gv (Gi + Gfi)/(2 pi CS (Gp + Gfp))
-* the faster pair of transconductors, always on: switching them off at the end of fast acquisition
-* left a 90 mV midpoint step that the slow integral took 25 us to remove; fast now only bypasses
-* four fifths of the ripple filter
-* tail 2 uA
-XFPT fpts ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* proportional pair: about 3 uS
-XFP1 nf mf fpts fpts sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pair, vcm side
-XFP2 fpd vcm fpts fpts sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mirror diode
-XFP3 fpd fpd vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* mirror output into nf
-XFP4 nf fpd vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail 4 uA
-XFIT fits ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* ---- servo: the midpoint sampled on both ramps, a PI correction straight into sum ----
+* out is sampled about 0.1 us after each current reversal, once on the rising ramp (onto CA) and
+* once on the falling ramp (onto CB); then CA and CB share their charge with CM, so CM holds the
+* mean of the two, which is the midpoint of the extremes whatever the exact delay, since the two
+* ramps have the same slope. The held midpoint carries no ripple, so the proportional path can be fast
+* in every mode and no ripple filter stands in the loop.
+* The correction pairs send one drain into sum and mirror the other out of it: on both sides of
+* zero around the fixed push Io and pull 2 Io. Tails are copies of io.
 
-* integral pair: about 10 uS
-XFI1 fid mf fits fits sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair, vcm side
-XFI2 vsd vcm fits fits sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* mirror diode
-XFI3 fid fid vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* mirror output
-XFI4 vsd fid vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* servo device: degenerated pfet into the pull diode, about 0.15 Io at the operating point (the fixed
-* part gives 1.85 Io), 0-5 uA over the vsg range; own well at its source
-XMPV nf vsg sv sv sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRV vdd sv vss sky130_fd_pr__res_high_po w=0.35 l=216
-* RV about 200 kohm of degeneration: gain about 4 uS, 0-5 uA over the vsg range
-Cw_nz nz vss 5f ; estimated wire load
-Cw_sum sum vss 10f ; estimated wire load
-Cw_nf nf vss 5f ; estimated wire load
-Cw_sk sk vss 5f ; estimated wire load
-Cw_pa pa vss 3f ; estimated wire load
-Cw_pb pb vss 3f ; estimated wire load
-Cw_t1 t1 vss 2f ; estimated wire load
-Cw_t1b t1b vss 2f ; estimated wire load
-Cw_nh nh vss 2f ; estimated wire load
-Cw_mf mf vss 3f ; estimated wire load
-Cw_vsd vsd vss 3f ; estimated wire load
-Cw_sv sv vss 2f ; estimated wire load
-Cw_gpd gpd vss 2f ; estimated wire load
-Cw_gid gid vss 2f ; estimated wire load
-Cw_fastb fastb vss 2f ; estimated wire load
+* sampling windows from linear ramps that start at the tclk edges: each ramp is a copy of io
+* charging 0.1 pF, held at vss during the other half period. A window is a pair of nfets in
+* series: the first is gated by a fast ramp (on from about 30 ns), the second by a weak inverter
+* of a slower ramp (off when that ramp passes the inverter's threshold). The gates swing fully but
+* move over tens of ns, and nothing switches sharply away from the tclk edges.
+* ramps after the rising edge: rua (3.4 uA) opens CA's window, rxa (0.78 uA) closes it near 115 ns
+XRU1 rua io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCU1 rua vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XZU1 rua t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRX1 rxa io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.74 nf=1 ad=0.215 as=0.215 pd=1.9 ps=1.9
+XCX1 rxa vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XZX1 rxa t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIU1P gua1 rua vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIU1N gua1 rua vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIU2P gua gua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIU2N gua gua1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIX1P gxa rxa vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIX1N gxa rxa vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ramps after the falling edge: rub and rxb, the same for CB
+XRU2 rub io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCU2 rub vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XZU2 rub t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRX2 rxb io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.74 nf=1 ad=0.215 as=0.215 pd=1.9 ps=1.9
+XCX2 rxb vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XZX2 rxb t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIU3P gub1 rub vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIU3N gub1 rub vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIU4P gub gub1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIU4N gub gub1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIX2P gxb rxb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIX2N gxb rxb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* share after the rising edge: rs1 (0.64 uA, two weak inverters) opens it near 140 ns, rs2
+* (0.44 uA, one weak inverter) closes it near 205 ns
+XRS1 rs1 io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.61 nf=1 ad=0.177 as=0.177 pd=1.8 ps=1.8
+XCS1 rs1 vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XZS1 rs1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIS1P gs1n rs1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIS1N gs1n rs1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIS2P gs1 gs1n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIS2N gs1 gs1n vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRS2 rs2 io vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCS2 rs2 vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XZS2 rs2 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIS3P gs2 rs2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIS3N gs2 rs2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* rising ramp onto CA
+XSA1 out gua sa1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSA2 sa1 gxa sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA sa vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* falling ramp onto CB
+XSB1 out gub sb1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSB2 sb1 gxb sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB sb vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* share of CA and CB into CM
+XSH1 sa gs1 sh vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSH2 sh gs2 sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSH3 sb gs1 shb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSH4 shb gs2 sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CM, read by the servo pairs: it moves 85 % of the way to (sa + sb)/2 at each share. It is
+* returned to vcm, so it starts at vcm and the servo starts neutral.
+XCM sm vcm sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+
+* proportional: 0.44 uA tail, about 3 uS, crossover near 120 kHz; the sampled midpoint lags by
+* about a period, so a faster loop loses its margin
+XPT pt io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA pd smg pt pt sky130_fd_pr__pfet_01v8_lvt L=2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC sum vr pt pt sky130_fd_pr__pfet_01v8_lvt L=2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPD pd pd vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPE sum pd vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fastb slowed to about 3 us (500 kohm, 6 pF), so the integral boost fades out instead of
+* stopping: its mirror follows, and no charge is dumped into vsd
+XFI fast vss vss vdd vdd fastb sky130_fd_sc_hd__inv_1
+XRFI fastb fib vss sky130_fd_pr__res_high_po w=0.35 l=538
+XCFI fib vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8
+
+* integral: a pair in weak inversion on a 75 nA tail (zero near 20 kHz, a sixth of the
+* crossover), plus 150 nA while fast is high (zero near 60 kHz). The same devices serve both modes,
+* and vref follows their diode, so the resting offset does not move when the boost fades.
+* 25 nA: io divided by 20 in a pfet, then by 20 in an nfet
+XIND1 ind1 io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIND2 ind1 ind1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIND3 ind3 ind1 vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIND4 ind3 ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT int ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.26 nf=1 ad=0.365 as=0.365 pd=2.58 ps=2.58
+XIFT ift ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.52 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XIFS int fib ift vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* midpoint up, vsd up, more current into sum
+XIA ind smg int int sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIC vsd vr int int sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XID ind ind vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIE vsd ind vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vref: a replica of the integral's mirror diode at half its tail current in both modes
+XRFN vref ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.63 nf=1 ad=0.183 as=0.183 pd=1.92 ps=1.92
+XRFT rft ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.26 nf=1 ad=0.365 as=0.365 pd=2.58 ps=2.58
+XRFS vref fib rft vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRFD vref vref vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCR vref vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+* CS 20 pF from vsd to vref: at power-up vsd starts at vref, where the integral path gives no
+* correction, so the servo starts from the fixed push and pull instead of a rail
+XCS vsd vref sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+
+* integral path's transconductor: 1.25 uA tail, about 7 uS, range +-1.25 uA (+-0.15 Io)
+XGVT gvt io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XGV1 gvd vsd gvt gvt sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGV2 svp vref gvt gvt sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGV3 gvd gvd vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGV4 svn gvd vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+Cw_nz nz vss 5f
+Cw_sum sum vss 10f
+Cw_ng ng vss 8f
+Cw_x x vss 3f
+Cw_sk sk vss 5f
+Cw_pa pa vss 3f
+Cw_pb pb vss 3f
+Cw_t1 t1 vss 3f
+Cw_t1b t1b vss 3f
+Cw_nh nh vss 2f
+Cw_sa sa vss 3f
+Cw_rua rua vss 2f
+Cw_rub rub vss 2f
+Cw_rxa rxa vss 2f
+Cw_rxb rxb vss 2f
+Cw_rs1 rs1 vss 2f
+Cw_rs2 rs2 vss 2f
+Cw_gxa gxa vss 2f
+Cw_gua gua vss 2f
+Cw_gub gub vss 2f
+Cw_gua1 gua1 vss 1f
+Cw_gub1 gub1 vss 1f
+Cw_gxb gxb vss 2f
+Cw_gs1 gs1 vss 2f
+Cw_gs1n gs1n vss 1f
+Cw_gs2 gs2 vss 2f
+Cw_sa1 sa1 vss 1f
+Cw_sb1 sb1 vss 1f
+Cw_sh sh vss 1f
+Cw_shb shb vss 1f
+Cw_sm sm vss 3f
+Cw_sb sb vss 3f
+Cw_smg smg vss 2f
+Cw_pt pt vss 2f
+Cw_pd pd vss 2f
+Cw_fastb fastb vss 3f
+Cw_fib fib vss 2f
+Cw_int int vss 2f
+Cw_ift ift vss 2f
+Cw_ind ind vss 2f
+Cw_vsd vsd vss 5f
+Cw_vref vref vss 5f
+Cw_ind1 ind1 vss 2f
+Cw_ind3 ind3 vss 2f
+Cw_rft rft vss 2f
+Cw_gvt gvt vss 2f
+Cw_gvd gvd vss 2f
+Cw_svp svp vss 2f
+Cw_svn svn vss 2f
 .ends fujim_tri_core
