@@ -11,10 +11,12 @@ FUJIM triangle loops: OTA loop in its integrator (AC), midpoint servo in transie
 * ib_hi output (vcm/R, within the R C spread of Io).
 *
 * Servo, three transient instances with the triangle running at 50 %, 45 % and 55 % tclk duty,
-* from a supply ramp with no initial condition, fast high for the first 10 us. The tones enter
-* where every servo transconductor takes its reference: vr = vcm + six 2 mV tones from 16 us
-* (odd multiples of 55.6 kHz, 56-611 kHz). The transconductors see sm - vr, so with X the held
-* midpoint sm - vcm and U the tones, the loop gain is T = X/(U - X), from Hann-windowed DFTs over
+* from a supply ramp with no initial condition, fast high for the first 10 us, each beside a
+* twin without tones. The tones enter where every servo transconductor takes its reference:
+* vr = vcm + six 2 mV tones from 16 us (odd multiples of 55.6 kHz, 56-611 kHz). The
+* transconductors see sm - vr, so with X the held midpoint less its twin's (which removes the
+* servo's own settling and the sampled ripple, tens of times the tones) and U the tones, the
+* loop gain is T = X/(U - X), from Hann-windowed DFTs over
 * 16-34 us of both signals less their straight-line trend (whole periods of every tone, two bins
 * apart, so the end of the acquisition does not leak into them); crossover and phase
 * interpolated in log f. The servo instances drive the
@@ -109,6 +111,31 @@ Xms55 vdd 0 out55 rmp lo bin55 fujim_mux
 cbs55 bin55 0 0.1p
 XDbs55 ibbs55 ibbs55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* twin50: the same circuit at the same duty without tones, whose held midpoint is subtracted
+Xbt50 vdd 0 vcm clk vdd ibot50 ibbt50 ihit50 ilot50 iot50 fujim_bias
+XDht50 ihit50 ihit50 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDlt50 ilot50 ilot50 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xst50 vdd 0 tclk50 vcm iot50 ibot50 fast outt50 sumt50 sumt50 smt50 smt50 vcm sumt50 sumt50 fujim_tri_core
+Xmst50 vdd 0 outt50 rmp lo bint50 fujim_mux
+cbst50 bint50 0 0.1p
+XDbt50 ibbt50 ibbt50 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* twin45: the same circuit at the same duty without tones, whose held midpoint is subtracted
+Xbt45 vdd 0 vcm clk vdd ibot45 ibbt45 ihit45 ilot45 iot45 fujim_bias
+XDht45 ihit45 ihit45 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDlt45 ilot45 ilot45 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xst45 vdd 0 tclk45 vcm iot45 ibot45 fast outt45 sumt45 sumt45 smt45 smt45 vcm sumt45 sumt45 fujim_tri_core
+Xmst45 vdd 0 outt45 rmp lo bint45 fujim_mux
+cbst45 bint45 0 0.1p
+XDbt45 ibbt45 ibbt45 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* twin55: the same circuit at the same duty without tones, whose held midpoint is subtracted
+Xbt55 vdd 0 vcm clk vdd ibot55 ibbt55 ihit55 ilot55 iot55 fujim_bias
+XDht55 ihit55 ihit55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDlt55 ilot55 ilot55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xst55 vdd 0 tclk55 vcm iot55 ibot55 fast outt55 sumt55 sumt55 smt55 smt55 vcm sumt55 sumt55 fujim_tri_core
+Xmst55 vdd 0 outt55 rmp lo bint55 fujim_mux
+cbst55 bint55 0 0.1p
+XDbt55 ibbt55 ibbt55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .include ip/fujim_tri.spice
 .include ip/fujim_mux.spice
 .include ip/fujim_buf.spice
@@ -175,7 +202,7 @@ echo "ota_pm_deg = $&pmw"
 * ---- servo loops ----
 * the DC-only inductors of the AC instances stall a transient: made small (those instances idle)
 alter l1 1e-6
-save v(out) v(sm) v(vr) v(bin) v(sm45) v(vr45) v(sm55) v(vr55) i(vsp) i(vsn) i(vsp45) i(vsn45) i(vsp55) i(vsn55) i(vio) v(vcm)
+save v(out) v(sm) v(vr) v(bin) v(sm45) v(vr45) v(sm55) v(vr55) v(smt50) v(smt45) v(smt55) i(vsp) i(vsn) i(vsp45) i(vsn45) i(vsp55) i(vsn55) i(vio) v(vcm)
 tran 2n 34u 0 4n
 * Io, and the OTA's branches against it
 meas tran iio avg i(vio) from=13u to=16u
@@ -209,7 +236,7 @@ foreach tq 4 6 8 10 12
   echo "sm_err_mv_at_$tq = $&dmv"
 end
 * servo current: the integral path's two drains into sum, over 15-20 us
-linearize v(sm) v(vr) v(sm45) v(vr45) v(sm55) v(vr55) v(vcm) i(vsp) i(vsn) i(vsp45) i(vsn45) i(vsp55) i(vsn55)
+linearize v(sm) v(vr) v(sm45) v(vr45) v(sm55) v(vr55) v(smt50) v(smt45) v(smt55) v(vcm) i(vsp) i(vsn) i(vsp45) i(vsn45) i(vsp55) i(vsn55)
 let tt0 = time - 16e-6
 let w = ((time  ge  16e-6)  and  (time  lt  34e-6))*(1 - cos(2*pi*(time - 16e-6)/18e-6))/2
 let wq = (time  ge  13e-6)  and  (time  lt  16e-6)
@@ -220,19 +247,19 @@ let worst = 180
 let nreg = 0
 foreach case 50 45 55
   if $case = 50
-    let xv = v(sm) - v(vcm)
+    let xv = v(sm) - v(smt50)
     let cv = v(vr) - v(vcm)
     let ip = i(vsp)
     let in = i(vsn)
   end
   if $case = 45
-    let xv = v(sm45) - v(vcm)
+    let xv = v(sm45) - v(smt45)
     let cv = v(vr45) - v(vcm)
     let ip = i(vsp45)
     let in = i(vsn45)
   end
   if $case = 55
-    let xv = v(sm55) - v(vcm)
+    let xv = v(sm55) - v(smt55)
     let cv = v(vr55) - v(vcm)
     let ip = i(vsp55)
     let in = i(vsn55)

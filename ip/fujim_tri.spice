@@ -15,12 +15,14 @@ Xcore vdd vss tclk vcm io ib fast out sum sum sm sm vcm sum sum fujim_tri_core
 
 * ---- integrator ----
 Xota vdd vss vcm inn out ib fujim_fcota
-* Rz about 1/Gm: cancels the OTA's input step at each current reversal
-XRZ out nz vss sky130_fd_pr__res_high_po w=1 l=11.7
+* Rz 2 kohm, about 1/Gm: cancels the OTA's input step at each current reversal; 3.7 kohm rang
+* (the pole of Rz with sum's capacitance) and overshot each corner by 10 mV
+XRZ out nz vss sky130_fd_pr__res_high_po w=1 l=6.5
 * C 4.0 pF
 XC nz sum sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
-* own compensation: 0.5 pF keeps the OTA's output pole dominant with the multiplexer open
-XCO out vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+* own compensation: 1 pF keeps the OTA's output pole dominant with the multiplexer open; with
+* 0.5 pF the loop had 45 deg and each corner overshot, with 1.5 pF the corners round inward
+XCO out vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 * ---- push Io, fixed pull 2 Io ----
 XMI io io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -69,10 +71,10 @@ XDBN pb t1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 p
 * move over tens of ns, and nothing switches sharply away from the tclk edges.
 * ramps after the rising edge: rua (3.4 uA) opens CA's window, rxa (0.78 uA) closes it near 115 ns
 XRU1 rua io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCU1 rua vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XCU1 rua vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XZU1 rua t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRX1 rxa io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.74 nf=1 ad=0.215 as=0.215 pd=1.9 ps=1.9
-XCX1 rxa vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XCX1 rxa vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XZX1 rxa t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIU1P gua1 rua vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIU1N gua1 rua vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,10 +84,10 @@ XIX1P gxa rxa vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.121
 XIX1N gxa rxa vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ramps after the falling edge: rub and rxb, the same for CB
 XRU2 rub io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCU2 rub vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XCU2 rub vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XZU2 rub t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRX2 rxb io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.74 nf=1 ad=0.215 as=0.215 pd=1.9 ps=1.9
-XCX2 rxb vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XCX2 rxb vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XZX2 rxb t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIU3P gub1 rub vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIU3N gub1 rub vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -93,17 +95,21 @@ XIU4P gub gub1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XIU4N gub gub1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIX2P gxb rxb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIX2N gxb rxb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* share after the rising edge: rs1 (0.64 uA, two weak inverters) opens it near 140 ns, rs2
-* (0.44 uA, one weak inverter) closes it near 205 ns
+* share after the rising edge: rs1 (0.64 uA, two weak stages) opens it near 140 ns, rs2
+* (0.44 uA into 0.16 pF, one weak inverter) closes it near 200 ns
 XRS1 rs1 io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.61 nf=1 ad=0.177 as=0.177 pd=1.8 ps=1.8
-XCS1 rs1 vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XCS1 rs1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XZS1 rs1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIS1P gs1n rs1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIS1N gs1n rs1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIS2P gs1 gs1n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the second stage is a NOR with t1b: the tclk edge ends the share at once, before the reset
+* of rs2 can raise gs2 again (as a plain inverter it left both high for 1.4 ns at each edge)
+XIS2P gs1x gs1n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIS2Q gs1 t1b gs1x vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIS2N gs1 gs1n vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIS2M gs1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRS2 rs2 io vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCS2 rs2 vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XCS2 rs2 vss sky130_fd_pr__cap_mim_m3_1 W=8.9 L=8.9
 XZS2 rs2 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIS3P gs2 rs2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIS3N gs2 rs2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,14 +121,15 @@ XCA sa vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XSB1 out gub sb1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSB2 sb1 gxb sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB sb vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* share of CA and CB into CM
+* share of CA and CB into CM; the switches on CM's side close first (at rs2's threshold) and are
+* minimum size: with 4 um switches and 0.1 pF their charge moved the held midpoint by 30 mV
 XSH1 sa gs1 sh vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSH2 sh gs2 sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSH2 sh gs2 sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSH3 sb gs1 shb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSH4 shb gs2 sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* CM, read by the servo pairs: it moves 85 % of the way to (sa + sb)/2 at each share. It is
+XSH4 shb gs2 sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CM 0.3 pF, read by the servo pairs: it moves 57 % of the way to (sa + sb)/2 at each share. It is
 * returned to vcm, so it starts at vcm and the servo starts neutral.
-XCM sm vcm sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XCM sm vcm sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2
 
 * proportional: 0.44 uA tail, about 3 uS, crossover near 120 kHz; the sampled midpoint lags by
 * about a period, so a faster loop loses its margin
@@ -155,11 +162,14 @@ XIC vsd vr int int sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XID ind ind vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIE vsd ind vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vref: a replica of the integral's mirror diode at half its tail current in both modes
-XRFN vref ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.63 nf=1 ad=0.183 as=0.183 pd=1.92 ps=1.92
-XRFT rft ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.26 nf=1 ad=0.365 as=0.365 pd=2.58 ps=2.58
-XRFS vref fib rft vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRFD vref vref vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vref: a replica of the integral's mirror diode at its current density for half the tail, in
+* both modes, at 16 times its size (0.6 uA): about 50 kohm, so vref settles within a microsecond of
+* the bias. At the diode's own size it took tens of microseconds, and vsd, riding on it through
+* CS, started the servo far from rest (still moving through the count at ss_cold).
+XRFN vref ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.08 nf=1 ad=2.923 as=2.923 pd=20.74 ps=20.74
+XRFT rft ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20.16 nf=1 ad=5.846 as=5.846 pd=40.9 ps=40.9
+XRFS vref fib rft vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRFD vref vref vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCR vref vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 * CS 20 pF from vsd to vref: at power-up vsd starts at vref, where the integral path gives no
 * correction, so the servo starts from the fixed push and pull instead of a rail
@@ -198,6 +208,7 @@ Cw_gub1 gub1 vss 1f
 Cw_gxb gxb vss 2f
 Cw_gs1 gs1 vss 2f
 Cw_gs1n gs1n vss 1f
+Cw_gs1x gs1x vss 1f
 Cw_gs2 gs2 vss 2f
 Cw_sa1 sa1 vss 1f
 Cw_sb1 sb1 vss 1f
