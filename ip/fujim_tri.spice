@@ -95,19 +95,13 @@ XIU4P gub gub1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XIU4N gub gub1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIX2P gxb rxb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIX2N gxb rxb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* share after the rising edge: rs1 (0.64 uA, two weak stages) opens it near 140 ns, rs2
-* (0.44 uA into 0.16 pF, one weak inverter) closes it near 200 ns
+* share after the rising edge: rs1 (0.64 uA, one weak inverter) opens it near 140 ns, rs2
+* (0.44 uA into 0.16 pF, two weak inverters) closes it near 190 ns
 XRS1 rs1 io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.61 nf=1 ad=0.177 as=0.177 pd=1.8 ps=1.8
 XCS1 rs1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XZS1 rs1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIS1P gs1n rs1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIS1N gs1n rs1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the second stage is a NOR with t1b: the tclk edge ends the share at once, before the reset
-* of rs2 can raise gs2 again (as a plain inverter it left both high for 1.4 ns at each edge)
-XIS2P gs1x gs1n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIS2Q gs1 t1b gs1x vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIS2N gs1 gs1n vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIS2M gs1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRS2 rs2 io vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCS2 rs2 vss sky130_fd_pr__cap_mim_m3_1 W=8.9 L=8.9
 XZS2 rs2 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -121,12 +115,20 @@ XCA sa vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XSB1 out gub sb1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSB2 sb1 gxb sb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB sb vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* share of CA and CB into CM; the switches on CM's side close first (at rs2's threshold) and are
-* minimum size: with 4 um switches and 0.1 pF their charge moved the held midpoint by 30 mV
-XSH1 sa gs1 sh vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSH2 sh gs2 sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSH3 sb gs1 shb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSH4 shb gs2 sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* share of CA and CB into CM: one pulse, shr = NOR(gs1n, g2n, t1b), high from rs1's threshold
+* to rs2's, and never outside tclk's high half. Two switches in series, each gated by one ramp,
+* raced at each tclk edge (one rising while the other fell) and moved CM by 5 to 13 mV a period.
+XIS4P g2n gs2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIS4N g2n gs2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSG1P shx1 gs1n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSG2P shx2 g2n shx1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSG3P shr t1b shx2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSG1N shr gs1n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSG2N shr g2n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSG3N shr t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum switches: 4 um ones moved the held midpoint by 30 mV when they opened onto 0.1 pF
+XSH1 sa shr sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH3 sb shr sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * CM 0.3 pF, read by the servo pairs: it moves 57 % of the way to (sa + sb)/2 at each share. It is
 * returned to vcm, so it starts at vcm and the servo starts neutral.
 XCM sm vcm sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2
@@ -206,14 +208,14 @@ Cw_gub gub vss 2f
 Cw_gua1 gua1 vss 1f
 Cw_gub1 gub1 vss 1f
 Cw_gxb gxb vss 2f
-Cw_gs1 gs1 vss 2f
 Cw_gs1n gs1n vss 1f
-Cw_gs1x gs1x vss 1f
+Cw_g2n g2n vss 1f
+Cw_shx1 shx1 vss 1f
+Cw_shx2 shx2 vss 1f
+Cw_shr shr vss 2f
 Cw_gs2 gs2 vss 2f
 Cw_sa1 sa1 vss 1f
 Cw_sb1 sb1 vss 1f
-Cw_sh sh vss 1f
-Cw_shb shb vss 1f
 Cw_sm sm vss 3f
 Cw_sb sb vss 3f
 Cw_smg smg vss 2f
