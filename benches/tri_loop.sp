@@ -16,12 +16,11 @@ FUJIM triangle loops: OTA loop in its integrator (AC), midpoint servo in transie
 * vr = vcm + six 2 mV tones from 16 us (odd multiples of 55.6 kHz, 56-611 kHz). The
 * transconductors see sm - vr, so with X the held midpoint less its twin's (which removes the
 * servo's own settling and the sampled ripple, tens of times the tones) and U the tones, the
-* loop gain is T = X/(U - X), from Hann-windowed DFTs over
-* 16-34 us of both signals less their straight-line trend (whole periods of every tone, two bins
-* apart, so the end of the acquisition does not leak into them); crossover and phase
-* interpolated in log f. The servo instances drive the
-* multiplexer into 0.1 pF, the buffer's input (the buffer itself loads the AC instance). The servo's correction current and its
-* share of the range come from ammeters in the integral path's two output drains.
+* loop gain is T = X/(U - X), from Hann-windowed DFTs over 16-34 us of both signals less their
+* means (whole periods of every tone, two bins apart); crossover and phase interpolated in log f.
+* The servo instances drive the multiplexer into 0.1 pF, the buffer's input (the buffer itself
+* loads the AC instance). The servo's correction current and its share of the range come from
+* ammeters in the integral path's two output drains.
 vdd vdd 0 pwl(0 0 1u {vdd})
 vcms vcms 0 pwl(0 0 1u 0.5)
 rcm vcms vcm 30k
@@ -275,16 +274,13 @@ foreach case 50 45 55
     echo "servo_share_duty$case = $&share"
     echo "servo_corr_na_duty$case = $&corr_na"
   end
-  * remove the window's straight-line trend (the end of the acquisition) from both signals
+  * remove each signal's mean over the window (its DC would leak into the lowest tone's bin)
   let w0 = (time  ge  16e-6)  and  (time  lt  34e-6)
   let nw = mean(w0)
-  let tm0 = mean(time*w0)/nw
-  let dt0 = (time - tm0)*w0
-  let sxx = mean(dt0*dt0)/nw
   let xm0 = mean(xv*w0)/nw
   let cm0 = mean(cv*w0)/nw
-  let xv = xv - xm0 - (mean(dt0*xv)/nw/sxx)*(time - tm0)
-  let cv = cv - cm0 - (mean(dt0*cv)/nw/sxx)*(time - tm0)
+  let xv = xv - xm0
+  let cv = cv - cm0
   let tmag = fr*0
   let tph = fr*0
   let k = 0

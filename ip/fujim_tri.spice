@@ -141,11 +141,12 @@ XPC sum vr pt pt sky130_fd_pr__pfet_01v8_lvt L=2 W=0.84 nf=1 ad=0.2436 as=0.2436
 XPD pd pd vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPE sum pd vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* fastb slowed to about 3 us (500 kohm, 6 pF), so the integral boost fades out instead of
-* stopping: its mirror follows, and no charge is dumped into vsd
+* fastb slowed to about 0.5 us (500 kohm, 1 pF), so the integral boost fades out instead of
+* stopping (its mirror follows, and no charge is dumped into vsd), and is gone 3 us before the
+* count begins; a 3 us fade still ran through the count
 XFI fast vss vss vdd vdd fastb sky130_fd_sc_hd__inv_1
 XRFI fastb fib vss sky130_fd_pr__res_high_po w=0.35 l=538
-XCFI fib vss sky130_fd_pr__cap_mim_m3_1 W=54.8 L=54.8
+XCFI fib vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 * integral: a pair in weak inversion on a 75 nA tail (zero near 20 kHz, a sixth of the
 * crossover), plus 150 nA while fast is high (zero near 60 kHz). The same devices serve both modes,
