@@ -2,9 +2,9 @@ FUJIM bias start-up: supply ramp from 0 with clk running
 * Supply 0 to vdd in 1 us. vcm from 0.5 V through 30 kohm with the ladder's 2 pF, ramped with the
 * supply. clk 20 MHz through a clkbuf_4. Each output is loaded by a diode-connected pfet like its
 * consumer's, and its current is measured. Each output's settling time is the time after the end
-* of the ramp from which it stays within 5 % of its final value (mean over 30-35 us); t_start_us is
-* the longest, printed only when every output has settled. io_peak_pct is Io's largest excess
-* over its final value anywhere in the run.
+* of the ramp from which it stays within 5 % of its final value (mean over 30-35 us), negative for
+* one that has settled before the ramp ends; t_start_us is the longest, printed only when every
+* output has settled. io_peak_pct is Io's largest excess over its final value anywhere in the run.
 vdd vdd 0 {vdd}
 * the block runs from vsup, which ramps from 0 to vdd in 1 us; vdd loads only rl
 rl vdd 0 1meg

@@ -133,8 +133,8 @@ XSH3 sb shr sm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 * returned to vcm, so it starts at vcm and the servo starts neutral.
 XCM sm vcm sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2
 
-* proportional: 0.44 uA tail, about 3 uS, crossover near 120 kHz; the sampled midpoint lags by
-* about a period, so a faster loop loses its margin
+* proportional: 0.44 uA tail, about 3 uS, crossover 140 to 160 kHz in tri_loop; the sampled
+* midpoint lags by about a period, so a faster loop loses its margin
 XPT pt io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPA pd smg pt pt sky130_fd_pr__pfet_01v8_lvt L=2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPC sum vr pt pt sky130_fd_pr__pfet_01v8_lvt L=2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -148,7 +148,7 @@ XFI fast vss vss vdd vdd fastb sky130_fd_sc_hd__inv_1
 XRFI fastb fib vss sky130_fd_pr__res_high_po w=0.35 l=538
 XCFI fib vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
-* integral: a pair in weak inversion on a 75 nA tail (zero near 20 kHz, a sixth of the
+* integral: a pair in weak inversion on a 75 nA tail (zero near 20 kHz, well below the
 * crossover), plus 150 nA while fast is high (zero near 60 kHz). The same devices serve both modes,
 * and vref follows their diode, so the resting offset does not move when the boost fades.
 * 25 nA: io divided by 20 in a pfet, then by 20 in an nfet
