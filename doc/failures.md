@@ -1,6 +1,6 @@
 # FUJIM design failures
 
-Each design failure met while building the first cut, with its cause and its fix. Figures
+Each design failure met while building the monitor, with its cause and its fix. Figures
 named here come from schematic runs of the named bench (`signoff sim signoff/fujim.toml BENCH
 --corner C`) or from scratch decks where said.
 
@@ -93,13 +93,13 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     integrator's OTA ring at each current reversal. Fix: 1 pF MIM on the buffer's input in
     fujim_afe; the scratch deck then gave a corner step of -0.1 mV at the bus, and the top
     bench at tt step_mv -0.2 mV, VA error 13.5 % (from 35 %), VX error 6.8 mV.
-23. **Open: the triangle's midpoint wanders by about +-38 mV with a period near 14 us in the
+23. **The triangle's midpoint wandered by about +-38 mV with a period near 14 us in the
     top bench at tt**, so the bus extremes over the 256 samples exceed each period's own (VA
     of each period about 0.245 V, truth 0.283 V): VA error 13.5 %. With ideal bias currents
     (scratch deck, triangle, multiplexer and buffer) the midpoint held within 3 mV, so the
     wander comes through the bias generator's outputs (Io or the OTA's current) or vcm; not
-    traced yet. The same servo does not regulate in tri_loop at ss_cold and ss_hot, and the
-    bias start-up takes 21.8 us at ss_cold.
+    traced then. The same servo did not regulate in tri_loop at ss_cold and ss_hot, and the
+    bias start-up took 21.8 us at ss_cold. Closed by the redesign in 36 to 42.
 
 ## Comparators after the first review
 
@@ -148,3 +148,41 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     row counted as met on the schematic. Fix: the deck includes the bias block's schematic
     itself, so the core configuration lists only the drawn core; sign-off notes the bench's
     kit devices that lie in no layout.
+
+## Triangle and bias after the first review
+
+36. **Io took 21.8 us to start at ss_cold, with an overshoot.** The switched-capacitor loop's
+    regular-Vt pair left its tail no headroom at ss_cold. Fix: an lvt pair, its reference
+    through a 0.5 us soft start, the pass device starting below the final Io; bias_start at
+    ss_cold then gave 2.9 us with a 0.7 % peak.
+37. **The servo ran out of range at the slow corners, and rang through the count.** The fixed
+    pull was 2 Io only on paper (its mirror's drains sat at different levels), and the servo
+    read the triangle through a ripple filter whose lag met its integral zero. Fix: the pull's
+    diode drain held at the steering switch's level by a replica, the midpoint sampled once on
+    each ramp at the same delay after each reversal and shared onto one capacitor (no ripple to
+    filter), and a PI correction into the summing node on both sides of zero.
+38. **Each corner overshot by about 10 mV, and VA read 5.7 % low against the bus at tt.** With
+    Rz at 3.7 kohm (about twice 1/Gm) and 0.5 pF on the OTA's output, the OTA loop had 45 deg
+    (tri_loop at tt), and each current reversal rang outward; the bus extremes took the
+    overshoot, the counts did not. A scratch sweep of Rz at tt (l = 5 to 16.5 um) and of the
+    output capacitor (0.5, 1 and 1.5 pF) gave the smallest corner error with Rz 2 kohm
+    (l = 6.5 um) and 1 pF: overshoot 0.7 and 1.9 mV, the OTA loop at 64 deg.
+39. **The held midpoint moved by 30 mV when its share switches opened.** 4 um switches dumped
+    their channel charge onto a 0.1 pF CM. Fix: minimum switches and CM 0.3 pF.
+40. **Widening the window ramps pushed the share's closing past the half period**, so CM was
+    shared only in a 1.4 ns glitch at each tclk edge; then two series switches, each gated by
+    one ramp, raced at every edge and moved CM by 5 to 13 mV a period, in a pattern that
+    repeated every 27 periods (the clock's beat). Fix: one share pulse, a NOR of both ramps'
+    inverters and tclk, into single minimum switches; the per-period midpoint at tt then held
+    within 2.9 mV over the count (from 6.7 mV).
+41. **The integral path started far from rest.** vref, the reference its output rides on
+    through CS, was a 1 Mohm node with 22 pF on it and took tens of microseconds to come up.
+    Fix: the replica at 16 times its size, about 50 kohm.
+42. **The fast boost faded through the count.** Its 3 us fade (500 kohm, 6 pF) was still going
+    when the first sample was taken. Fix: 1 pF, a 0.5 us fade that ends 3 us before the count.
+43. **tri_loop printed no servo margin.** With 2 mV tones the servo's own settling and the
+    sampled ripple, tens of times larger, filled the transforms (it printed a loop gain of 1.0
+    at every tone); once a twin without tones was subtracted, the straight-line trend that the
+    bench still removed from both signals leaked each tone into its neighbours' bins and
+    bent the phase (-165 deg at 56 kHz). Fix: the twin, and only the means removed; a
+    transform of the same run in Python gave the same loop gain (0.81 at 167 kHz, -131 deg).
