@@ -169,8 +169,11 @@ XIE vsd ind vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=
 * both modes, at 16 times its size (0.6 uA): about 50 kohm, so vref settles within a microsecond of
 * the bias. At the diode's own size it took tens of microseconds, and vsd, riding on it through
 * CS, started the servo far from rest (still moving through the count at ss_cold).
-XRFN vref ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.08 nf=1 ad=2.923 as=2.923 pd=20.74 ps=20.74
-XRFT rft ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20.16 nf=1 ad=5.846 as=5.846 pd=40.9 ps=40.9
+* its currents come from io's diode (0.63 uA and 1.2 uA at Io 9 uA): mirrored from ind3, whose
+* 25 nA diode then charged their gates, vref came up only 4 us after Io at ss_hot, and with 45 %
+* tclk duty the triangle ran to the rail before the integral path could act
+XRFN vref io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XRFT rft io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.07 nf=1 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 XRFS vref fib rft vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRFD vref vref vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCR vref vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
