@@ -186,3 +186,14 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     bench still removed from both signals leaked each tone into its neighbours' bins and
     bent the phase (-165 deg at 56 kHz). Fix: the twin, and only the means removed; a
     transform of the same run in Python gave the same loop gain (0.81 at 167 kHz, -131 deg).
+44. **Open: the servo loses the triangle at ss_hot with 45 % and 55 % tclk duty.** tri_loop
+    there prints loop gains of 0.85 and 0.75 at its lowest tone (no regulating loop), while the
+    50 % instance gives 61 deg. A scratch copy of the bench with the 45 % instance's nodes
+    written out showed the triangle running to the bottom rail within 3 us of start-up: the
+    imbalance of the fixed push and pull at that duty (about 0.3 uA) exceeds the proportional
+    path's range, and the integral path slews vsd at most at its tail current into 20 pF. The
+    same happens at tt, where the triangle recovers within the acquisition. First attempt: the
+    low-impedance vref of 41. Second: vref fed from io's diode instead of ind3, whose 25 nA
+    diode had to charge the replica's gates (vref came up 4 us after Io at ss_hot); vref now
+    comes up with Io, but the triangle still reaches the rail. Next: an integral pair with more
+    tail current at the same gm, so that it slews faster without raising its zero.
