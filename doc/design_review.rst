@@ -142,34 +142,42 @@ record, and design failures met on the way are in FUJIM design failures.
      - The midpoint servo rang at about 83 kHz with a damping ratio near 0.13 through the
        count: VA error 13.5 % at tt.
      - serious
-     - See the triangle generator's entries in the design failures: the integral zero well
-       below crossover, fast acquisition by a proportional boost, the integrator preset.
+     - The midpoint sampled once on each ramp and shared onto one capacitor (no ripple
+       filter in the loop), a PI correction into the summing node with its integral zero well
+       below the crossover, a fast boost that fades before the count (design failures 37 to
+       42). Top bench midpoint spread 0.8 to 2.9 mV at the four corners.
      - top ``mid_spread_mv`` and ``va_err_pct`` at every corner; tri_loop ``servo_pm_deg``.
    * - F2
      - tri_loop broke the servo loop at one path and stopped its tones below crossover:
        53 deg printed for a loop of about 20 deg.
      - serious
-     - The break opens every path of the loop, with tones to three times the crossover.
+     - Tones enter at vr, the reference of every servo transconductor, up to 611 kHz (four
+       times the 140 to 160 kHz crossover); a twin without tones is subtracted (design
+       failure 43). Unmet at ss_hot with 45 % and 55 % duty (failure 44, on the pending list).
      - tri_loop ``servo_pm_deg`` (row tri_servo_pm) and the planted servo fault.
    * - F3
      - The servo ran out of range at the slow corners (it had to give 0.22 to 0.25 Io).
      - serious
-     - The pull's fixed part and the servo's range redesigned so that it works mid-range.
+     - The pull's diode drain held at the steering switch's level by a replica, and the servo
+       working on both sides of zero: share 0.50 at 50 % duty at every corner run.
      - tri_loop prints the servo's current as a share of its range at every corner.
    * - F4
      - Io started in 22.8 us at ss_cold, with an overshoot to 24.8 uA.
      - serious
-     - A V-to-I pair with headroom, so that its tail keeps its current at start-up.
+     - An lvt pair with headroom and a soft start for the switched-capacitor Io (failure 36):
+       2.9 us at ss_cold, 1.4 to 2.9 us at the five crossings.
      - bias_start ``t_start_us`` and each output's settling time (row bias_startup).
    * - F5
      - The OTA's branches carried less than Io at ss_cold (6.5 against 9.2 uA).
      - serious
-     - Branch currents of at least 1.2 Io at every corner.
+     - The OTA at 6 ib a tail and 3 ib a branch: the smaller branch is 1.8 Io at ss_cold and
+       3.1 Io at tt (``ota_branch_io``).
      - tri_loop prints both currents at every corner.
    * - F6
      - The integrator rang once the multiplexer selected the ramp.
      - serious
-     - The integrator compensated on its own side, stable in both multiplexer states.
+     - 1 pF on the OTA's own output and Rz at about 1/Gm (failure 38): 64 to 66 deg in both
+       multiplexer states at tt, ss_cold and ss_hot, 61 deg at ff_hot.
      - tri_loop ``ota_pm_deg`` in both states (row tri_ota_pm).
    * - F7
      - cmp_thr found thresholds with the bus nearly still, while in operation each crossing

@@ -1,10 +1,66 @@
 # FUJIM run record
 
-Runs made on this project's machine (8 cores), each named by its command and start time. All
-figures are from the schematic: transistor-level netlists with junction areas and estimated
-wire loads; no layout is drawn yet.
+Runs made on this project's machine (8 cores), each named by its command and start time (UTC).
+Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comparator core
+(build/gds/fujim_core.gds extracted by sign-off, capacitances only) with every other block on
+its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
+row on the landed commit.
 
-## signoff run signoff/fujim.toml, 2026-12-23 23:04 UTC
+## The whole circuit at the four corners, 2026-12-24
+
+`signoff sim signoff/fujim.toml top --corner C -j 1`, the four corners side by side from
+08:17, on commit 28398a5 (the triangle as landed, except that vref's replica was still fed from
+ind3; that change, commit 9c156ab, moves only vref's start). Each run took 26 to 28 minutes
+beside the others.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| top.va_err_pct (worst of self-test and ramp, over the phase sweep) | 1.44 | 1.88 | 1.83 | 1.29 |
+| top.vx_err_mv | 2.45 | 2.76 | 1.89 | 2.63 |
+| top.function_ok | 1 | 1 | 1 | 1 |
+| top.idd_ma | 1.197 | 1.036 | 1.067 | 1.408 |
+| top.mid_spread_mv (self-test midpoint over the count) | 0.82 | 1.82 | 2.56 | 2.88 |
+| top.tri_va_v / tri_vx_v (self-test, at the bus) | 0.2436 / 0.5007 | 0.2337 / 0.4957 | 0.2432 / 0.5131 | 0.2492 / 0.5013 |
+| top.step_mv (corner step at the bus) | 1.13 | 0.45 | -1.33 | 0.93 |
+| self-test N1/N2 | 50/48 | 44/47 | 56/43 | 51/50 |
+| ramp N1/N2 | 22/68 | 23/66 | 21/68 | 20/69 |
+
+`signoff sim signoff/fujim.toml tri_loop --corner C -j 1`, tt and ss_cold from 08:29, ss_hot
+and ff_hot from 08:34, on commit 28398a5, 20 to 25 minutes each:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tri_loop.ota_pm_deg (worse of the two multiplexer states) | 63.9 | 66.4 | 66.3 | 61.4 |
+| tri_loop.servo_pm_deg (worst of 45, 50, 55 % duty) | 54.1 | 52.3 | no value | 46.1 |
+| servo_pm at 50 % duty (deg), crossover (kHz) | 54.1, 143 | 52.3, 156 | 61.4, 111 | 52.2, 132 |
+| servo_share at 50 % duty | 0.497 | 0.505 | 0.505 | 0.496 |
+| ota_branch_io (smaller OTA branch against Io) | 3.09 | 1.83 | 2.62 | 5.28 |
+
+At ss_hot the 45 % and 55 % instances give loop gains of 0.85 and 0.75 at the lowest tone and
+no margin (FUJIM design failures, 44). `signoff sim signoff/fujim.toml bias_start --corner
+ss_cold` and `bias_loop --corner ss_cold` (07:07, bias as landed): t_start_us 2.92 (Io the
+slowest output, peak 0.7 % over its final value), bias_pm 68.9 deg.
+
+## Crossings, 2026-12-24
+
+`make crossings` with CROSSING_BENCHES restricted, as named, each crossing of
+crossings/fujim_crossings.toml (ss_cold_lowrc, ss_hot_lowrc: ss at 1.71 V with res and cap low;
+ff_cold_highrc, ff_hot_highrc: ff at 1.89 V with res and cap high; ff_hot_lowv: ff at 1.71 V and
+125 C, res and cap low). Comparator, buffer and switch benches from 07:22 (one crossing after
+another, `-j 3`); bias benches from 09:25 (crossings side by side). Every row met:
+
+| row (figure) | ss_cold_lowrc | ss_hot_lowrc | ff_cold_highrc | ff_hot_highrc | ff_hot_lowv |
+|---|---|---|---|---|---|
+| buf_ugb (MHz) | 127.3 | 83.8 | 89.8 | 56.9 | 78.4 |
+| buf_pm (deg) | 59.3 | 55.4 | 75.4 | 70.6 | 58.3 |
+| buf_follow (mV) | 1.25 | 0.84 | 0.52 | 8.75 | 4.40 |
+| bus_switch_r (ohm) | 28.5 | 33.9 | 8.4 | 14.4 | 21.5 |
+| cmp_decision (ns, extracted core) | 5.30 | 2.21 | 1.63 | 1.27 | 1.58 |
+| cmp_threshold (mV, worst of 12 samples, extracted core) | 5.07 | 4.44 | 4.34 | 4.87 | 4.55 |
+| bias_startup (us) | 1.96 | 1.42 | 2.23 | 2.86 | 1.62 |
+| bias_pm (deg) | 52.2 | 67.3 | 57.9 | 66.6 | 61.5 |
+
+## signoff run signoff/fujim.toml, 2026-12-23 23:04 UTC (first cut, schematic only, superseded)
 
 Whole run: 11 min 23 s (83.7 CPU-minutes). Verdict: SIGNOFF OPEN (everything that failed
 stands on signoff/pending). One top-bench run at ss_hot took 8 min 52 s of wall time within this
