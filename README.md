@@ -30,35 +30,41 @@ through d_cosim, and the estimator and error budget are Python (fujim/).
 
 Files: ip/fujim_{bias,ladder,fcota,tri,mux,buf,tgate,preamp,strongarm,srlatch,cmp,core,afe}.spice
 (one block a file), benches/*.sp (one plain ngspice deck a bench), rtl/fujim_seq.sv and its
-d_cosim wrapper, fujim/ (budget, estimator, top-bench post-processing), signoff/ (the sign-off
-configuration, the locked limits, the pending list), docs/ (review table, design failures,
-run record).
+d_cosim wrapper, fujim/ (budget, estimator, top-bench post-processing, the main job),
+layout/ (the comparator core's drawing script), signoff/ (the sign-off configurations, the
+locked limits, the pending list), doc/ (review table, design failures, run record, layout
+picture).
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level netlists with junction areas and
-estimated wire loads; no layout is drawn yet), from the run `signoff run signoff/fujim.toml` of
-2026-12-23 23:04 UTC (recorded in "FUJIM run record"). Worst over the locked corners tt, ss_cold,
-ss_hot and ff_hot unless a corner is named; "pending" rows stand on signoff/pending. The last
-line of that run was SIGNOFF OPEN: nothing is signed off yet.
+Figures from the runs named in "FUJIM run record" (section "The whole circuit at the four
+corners", 2026-12-24): the top bench and the comparator benches stand on the drawn and
+extracted comparator core (layout/fujim_core.py, 168 x 93 um), every other block on its
+schematic. Worst over the locked corners tt, ss_cold, ss_hot and ff_hot unless a corner is
+named; rows marked pending stand on signoff/pending. The comparator, buffer, bus-switch and
+bias figures come from `signoff sim signoff/fujim.toml BENCH --corner C` runs of 2026-12-23 and
+24, made when those blocks were redesigned and the core drawn, on the circuits as landed. The CI job's `signoff run` repeats every
+row on the landed commit; only a last line of SIGNOFF PASS is signed off, and nothing is yet.
 
-| row | limit | figure (schematic) | status |
-|---|---|---|---|
-| function_tt: self-test, ramp, Go and NoGo at tt | 1 | 1 | met |
-| function: the same at every corner | 1 | 1 at tt and ff_hot; 0 at ss_cold and ss_hot | pending |
-| va_err_tt: VA error at tt | ≤ 2 % | 13.5 % (self-test; ramp 0.9 %) | pending |
-| va_err: VA error, every corner | ≤ 3 % | 2.89 % ff_hot, 13.5 % tt, 32.7 % ss_hot, none at ss_cold | pending |
-| vx_err: VX error, every corner | ≤ 20 mV | 2.8 ff_hot, 6.8 tt, 23.8 ss_hot, none at ss_cold | pending |
-| idd: supply current at tt | ≤ 1.5 mA | 1.155 mA | met |
-| cmp_threshold: 12 mismatch samples a corner | ≤ 10 mV | 5.71 mV (ff_hot, sample 12) | met |
-| cmp_decision: 1 mV beyond the trip point | ≤ 10 ns | 4.82 ns (ss_cold) | met on the schematic; extraction pending |
-| buf_ugb into 10 pF through the switch | ≥ 20 MHz | 68.2 MHz (ss_hot); 85.1 at tt | met |
-| buf_pm | ≥ 55° | 57.9° (ff_hot) | met |
-| tri_ota_pm | ≥ 45° | 79.1° (ss_cold) | met |
-| tri_servo_pm (in transient, triangle running) | ≥ 45° | 53.2° tt, 56.6° ff_hot; no regulating loop at ss_cold, ss_hot | pending |
-| bias_pm | ≥ 45° | 53.5° (ff_hot) | met |
-| bias_startup | ≤ 10 µs | 21.8 µs (ss_cold); 4.4 at tt | pending |
-| model_match, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | pending |
+| row | limit | figure | source | status |
+|---|---|---|---|---|
+| function: self-test, ramp, Go and NoGo | 1 | 1 at all four corners | extracted core | met |
+| va_err_tt: VA error at tt | ≤ 2 % | 1.44 % | extracted core | met |
+| va_err: VA error, every corner | ≤ 3 % | 1.88 % (ss_cold) | extracted core | met |
+| vx_err: VX error, every corner | ≤ 20 mV | 2.76 mV (ss_cold) | extracted core | met |
+| idd at tt | ≤ 1.5 mA | 1.197 mA | extracted core | met |
+| cmp_threshold, 12 mismatch samples | ≤ 10 mV | 4.38 to 5.66 mV | extracted core | met |
+| cmp_decision, 1 mV beyond the trip | ≤ 10 ns | 5.66 ns (ss_cold) | extracted core | met |
+| buf_ugb / buf_pm / buf_follow | ≥ 20 MHz / ≥ 55° / ≤ 10 mV | 59.2 MHz / 58.7° / 1.05 mV | schematic | met |
+| bus_switch_r, 0.2 to 0.8 V | ≤ 100 Ω | 33.9 Ω (ss_hot) | schematic | met |
+| tri_ota_pm, both multiplexer states | ≥ 45° | 61.4° (ff_hot) | schematic | met |
+| tri_servo_pm, 45, 50 and 55 % tclk duty | ≥ 45° | 46.1° ff_hot; no margin at ss_hot at 45 and 55 % | schematic | pending |
+| bias_pm / bias_startup | ≥ 45° / ≤ 10 µs | 68.9° / 2.9 µs at ss_cold | schematic | met |
+| model_match, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | pending |
+
+Every block's shortest bench also met its rows at the five crossings of the specification's
+ranges (run record, "Crossings"); the whole circuit's mismatch record is made by `make
+mismatch`.
 
 ## Set-up and use
 
@@ -66,8 +72,14 @@ Two commands do all the set-up and work on a fresh machine of this kind (ngspice
 Icarus co-simulation library, Icarus Verilog, the sky130A kit under PDK_ROOT and `signoff` on
 PATH; `.ci/run` installs the rest):
 
-    make sim      # the whole circuit at the typical corner: prints VA, VX, the counts and Go
+    make sim      # the whole circuit at tt (make sim CORNER=ss_cold for another corner)
     make test     # the Python and RTL tests, then `signoff run` on each configuration in signoff/
+
+`make sim` shows the sequencer's progress as the simulation runs (about 10 minutes alone, 25 to
+30 beside other runs) and then prints the monitor's own result: the counts N1 and N2, VA and
+VX, Go or NoGo, and their errors against the bus's extremes; it exits 0 when the run worked.
+The run's record is under build/signoff/fujim.sim.top/. `make crossings` and `make mismatch`
+are the longer runs made outside CI (build/crossings.log, build/mismatch.log).
 
 `make budget` prints the error budget; `python3 -m fujim.estimator FILE` turns a count file
 (`n n1 n2 vrp vrn`) into VA and VX. `bash .ci/run` is the CI job: it installs what it uses,
