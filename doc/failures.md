@@ -197,3 +197,10 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     diode had to charge the replica's gates (vref came up 4 us after Io at ss_hot); vref now
     comes up with Io, but the triangle still reaches the rail. Next: an integral pair with more
     tail current at the same gm, so that it slews faster without raising its zero.
+45. **Open: under mismatch the triangle's midpoint moves by 35 mV and the self-test reads
+    NoGo.** The first mismatch sample of `make mismatch` put the midpoint at 0.536 V at tt and
+    at ff_hot (self-test N2 = 24 and 27), while VA and VX errors stayed within their rows.
+    Not traced yet. Suspects, from the circuit: the four weak inverters that time the two
+    sampling windows (a threshold offset of 10 to 20 mV on their slow ramps moves a window by
+    several nanoseconds, and each nanosecond on a 2 mV/ns ramp is 1 mV at the held
+    midpoint), and the servo's pairs. Next: one ramp and inverter chain timing both windows.

@@ -41,6 +41,31 @@ no margin (FUJIM design failures, 44). `signoff sim signoff/fujim.toml bias_star
 ss_cold` and `bias_loop --corner ss_cold` (07:07, bias as landed): t_start_us 2.92 (Io the
 slowest output, peak 0.7 % over its final value), bias_pm 68.9 deg.
 
+## Mismatch, 2026-12-24 (incomplete)
+
+`make mismatch JOBS=2` from 10:08, on commit 9c156ab (the triangle as landed): `signoff sim
+signoff/fujim.toml top --corner C --samples 4 -j 2` at tt and ff_hot side by side, the
+kit's fixed seeds. The run was stopped at 10:58, with the first mismatch sample done at each
+corner, to give the CI job the machine's cores; samples 2 to 4 were not run.
+
+| run | va_err_pct | vx_err_mv | function_ok | self-test N1/N2 | triangle VX at the bus (V) |
+|---|---|---|---|---|---|
+| tt, nominal (no mismatch) | 1.44 | 2.45 | 1 | 50/47 | 0.5020 |
+| tt, sample 1 | 1.65 | 2.32 | 0 | 64/24 | 0.5362 |
+| ff_hot, nominal (no mismatch) | 1.83 | 2.36 | 1 | 51/50 | 0.5020 |
+| ff_hot, sample 1 | 2.62 | 3.35 | 0 | 66/27 | 0.5366 |
+
+In sample 1 the monitor's own VA and VX errors stay within their rows, but the triangle's
+midpoint sits 35 mV high at both corners, so the self-test counts N2 below its limit and reads
+NoGo: function fails (FUJIM design failures, 45).
+
+## Triangle loops at the crossings, 2026-12-24 (no figure)
+
+`make crossings CROSSING_BENCHES=tri_loop` from 10:08, the five crossings side by side: every
+run reached tri_loop's 30-minute limit (15 simulations then shared the 8 cores with the
+mismatch runs and, from 10:44, the CI job), so tri_ota_pm and tri_servo_pm have no figure at
+any crossing. Not re-run yet.
+
 ## Crossings, 2026-12-24
 
 `make crossings` with CROSSING_BENCHES restricted, as named, each crossing of
