@@ -43,8 +43,9 @@ extracted comparator core (layout/fujim_core.py, 168 x 93 um), every other block
 schematic. Worst over the locked corners tt, ss_cold, ss_hot and ff_hot unless a corner is
 named; rows marked pending stand on signoff/pending. The comparator, buffer, bus-switch and
 bias figures come from `signoff sim signoff/fujim.toml BENCH --corner C` runs of 2026-12-23 and
-24, made when those blocks were redesigned and the core drawn, on the circuits as landed. The CI job's `signoff run` repeats every
-row on the landed commit; only a last line of SIGNOFF PASS is signed off, and nothing is yet.
+24, made when those blocks were redesigned and the core drawn, on the circuits as landed. The
+CI job's `signoff run` repeats every row on the landed commit; only a last line of SIGNOFF
+PASS is signed off, and nothing is yet.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -62,9 +63,12 @@ row on the landed commit; only a last line of SIGNOFF PASS is signed off, and no
 | bias_pm / bias_startup | ≥ 45° / ≤ 10 µs | 68.9° / 2.9 µs at ss_cold | schematic | met |
 | model_match, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | pending |
 
-Every block's shortest bench also met its rows at the five crossings of the specification's
-ranges (run record, "Crossings"); the whole circuit's mismatch record is made by `make
-mismatch`.
+At the five crossings of the specification's ranges, the comparator, buffer, bus-switch and
+bias benches met every row (schematic, comparator core extracted); tri_loop reached its time
+limit there and has no figure yet (run record, "Crossings" and "Triangle loops at the
+crossings"). `make mismatch` has run one mismatch sample of four at tt and ff_hot: its VA and
+VX errors stayed within their rows, but the triangle's midpoint sat 35 mV high and the
+self-test read NoGo (run record, "Mismatch"); both are on signoff/pending.
 
 ## Set-up and use
 
