@@ -8,8 +8,9 @@ cmp_thr: window comparator trip points with the bus crossing each tap at the tri
 * the taps. Each triangle period has four sampling edges that the bus crosses near a tap: vrn
 * rising at edge E, vrp rising at E + 150 ns, vrp falling at E + 250 ns, vrn falling at
 * E + 400 ns. The segment across 0.45-0.55 V and the height of each extreme are set so that the
-* bus passes tap + x(k) exactly at edge k, and a bisection on each x(k) in eight trials
-* (+-16 mV in, 0.125 mV out) finds the four trip levels at once. A trial runs two identical
+* bus passes tap + x(k) exactly at edge k, and a bisection on each x(k) in nine trials
+* (+-24 mV in, 0.094 mV out) finds the four trip levels at once; +-16 mV held too little of a
+* rising or falling trip at ss_cold, where the lag alone reached 10 mV. A trial runs two identical
 * periods from the operating point and reads the second, so each crossing sees the taps as they
 * are in steady operation. The trip level is the bus voltage measured at the core's clock edge.
 *
@@ -65,9 +66,35 @@ xlio io io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
 cw_ib_hi ib_hi 0 5f
 cw_ib_lo ib_lo 0 5f
 cw_vcm vcm 0 8f
+* The bias runs as after its start-up. With the clock stopped, as at the operating point, the
+* switched-capacitor Io loop of fujim_bias has its hold node x2 charged high and its pass gate
+* gc at the rail; once the clock runs, gc slews back through CGS (5 pF onto ga) for several us
+* and drags ga, ib_hi and ib_lo with it. So gc and x2 are held at their running values for
+* every operating point (.ic, released at t = 0): a first guess from the operating point, then
+* a 1.5 us pre-roll with the clock running (the bus as in the first transient), read 3 ns after
+* a falling clock edge (the phase of t = 0: clock low, Csc switched to ground).
+.param gc0=0.2 x20=0.5
+.ic v(xbias.xcore.gc)={gc0} v(xbias.x2)={x20}
 
 .control
-save v(atb) v(hi) v(lo) v(clk) v(xcore.vrp) v(xcore.vrn) v(vdd)
+save v(atb) v(hi) v(lo) v(clk) v(xcore.vrp) v(xcore.vrn) v(vdd) v(xbias.xcore.gc) v(xbias.x2) v(xbias.xcore.ga) v(vcm)
+* guess: gc sits about 80 mV under ga (XPS is 0.68 of XP1 and carries Io, about vcm/R), x2 at vcm
+op
+let gcg = v(xbias.xcore.ga) - 0.08
+let x2g = v(vcm)
+alterparam gc0 = $&gcg
+alterparam x20 = $&x2g
+reset
+tran 2n 1.503u
+meas tran gc_pre find v(xbias.xcore.gc) at=1.503u
+meas tran x2_pre find v(xbias.x2) at=1.503u
+meas tran ga_pre find v(xbias.xcore.ga) at=1.503u
+alterparam gc0 = $&gc_pre
+alterparam x20 = $&x2_pre
+echo "bias_gc_v = $&gc_pre"
+echo "bias_x2_v = $&x2_pre"
+echo "bias_ga_v = $&ga_pre"
+reset
 
 * ---- quiet taps and their recovery
 tran 0.5n 2.3u
@@ -109,14 +136,14 @@ let vh = $q_vsup/2
 set vhs = "$&vh"
 let vrp_tap = $q_vrp
 let vrn_tap = $q_vrn
-let xlo = vector(4)*0 - 16m
-let xhi = vector(4)*0 + 16m
+let xlo = vector(4)*0 - 24m
+let xhi = vector(4)*0 + 24m
 let blo = vector(4)*0
 let bhi = vector(4)*0
 let got_lo = vector(4)*0
 let got_hi = vector(4)*0
 let n = 0
-while n lt 8
+while n lt 9
   let xm = (xlo + xhi)/2
   let xm1 = xm[0]
   let xm2 = xm[1]
@@ -260,7 +287,7 @@ if ok
   echo "vrn_residual_mv = $q_nr"
   echo "err_mv = $&err_mv"
 else
-  echo "cmp_thr: a trip lies outside +-16 mV of its nominal tap"
+  echo "cmp_thr: a trip lies outside +-24 mV of its nominal tap"
 end
 .endc
 .end

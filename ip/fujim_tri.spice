@@ -149,16 +149,21 @@ XRFI fastb fib vss sky130_fd_pr__res_high_po w=0.35 l=538
 XCFI fib vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 * integral: a pair in weak inversion on a 75 nA tail (zero near 20 kHz, well below the
-* crossover), plus 150 nA while fast is high (zero near 60 kHz). The same devices serve both modes,
-* and vref follows their diode, so the resting offset does not move when the boost fades.
+* crossover), plus about 0.35 uA while fast is high, so that vsd slews at about 20 mV/us and
+* the servo reaches the pull's imbalance at 45 % and 55 % tclk duty (about 0.1 Io) within the
+* fast period. The same devices serve both modes, and vref follows their diode, so the resting
+* offset does not move when the boost fades.
 * 25 nA: io divided by 20 in a pfet, then by 20 in an nfet
 XIND1 ind1 io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIND2 ind1 ind1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIND3 ind3 ind1 vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIND4 ind3 ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIT int ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.26 nf=1 ad=0.365 as=0.365 pd=2.58 ps=2.58
-XIFT ift ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.52 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XIFS int fib ift vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fast boost, 0.35 uA: a copy of io's diode (W/L 1/25 of XMI's), not of ind3, whose 0.42 um
+* diode gave a wide copy 2.6 times its current instead of 6 (narrow-width threshold); its
+* switch sits at the supply, where fib turns it fully on
+XIFS ift fib vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIFT int io ift vdd sky130_fd_pr__pfet_01v8 L=4 W=0.63 nf=1 ad=0.183 as=0.183 pd=1.84 ps=1.84
 * midpoint up, vsd up, more current into sum
 XIA ind smg int int sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIC vsd vr int int sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -169,11 +174,12 @@ XIE vsd ind vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=
 * both modes, at 16 times its size (0.6 uA): about 50 kohm, so vref settles within a microsecond of
 * the bias. At the diode's own size it took tens of microseconds, and vsd, riding on it through
 * CS, started the servo far from rest (still moving through the count at ss_cold).
-* its currents come from io's diode (0.63 uA and 1.2 uA at Io 9 uA): mirrored from ind3, whose
-* 25 nA diode then charged their gates, vref came up only 4 us after Io at ss_hot, and with 45 %
-* tclk duty the triangle ran to the rail before the integral path could act
+* its currents come from io's diode (0.63 uA, and 2.8 uA while fast is high: eight times the
+* boost, at the boost's length, so the replica stays at half the tail's density). Mirrored from
+* ind3, whose 25 nA diode then charged their gates, vref came up only 4 us after Io at ss_hot,
+* and with 45 % tclk duty the triangle ran to the rail before the integral path could act
 XRFN vref io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-XRFT rft io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.07 nf=1 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+XRFT rft io vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=5.04 nf=1 ad=1.46 as=1.46 pd=10.7 ps=10.7
 XRFS vref fib rft vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRFD vref vref vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCR vref vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6

@@ -186,7 +186,7 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     bench still removed from both signals leaked each tone into its neighbours' bins and
     bent the phase (-165 deg at 56 kHz). Fix: the twin, and only the means removed; a
     transform of the same run in Python gave the same loop gain (0.81 at 167 kHz, -131 deg).
-44. **Open: the servo loses the triangle at ss_hot with 45 % and 55 % tclk duty.** tri_loop
+44. **The servo lost the triangle at ss_hot with 45 % and 55 % tclk duty** (closed by 47). tri_loop
     there prints loop gains of 0.85 and 0.75 at its lowest tone (no regulating loop), while the
     50 % instance gives 61 deg. A scratch copy of the bench with the 45 % instance's nodes
     written out showed the triangle running to the bottom rail within 3 us of start-up: the
@@ -195,12 +195,44 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     same happens at tt, where the triangle recovers within the acquisition. First attempt: the
     low-impedance vref of 41. Second: vref fed from io's diode instead of ind3, whose 25 nA
     diode had to charge the replica's gates (vref came up 4 us after Io at ss_hot); vref now
-    comes up with Io, but the triangle still reaches the rail. Next: an integral pair with more
-    tail current at the same gm, so that it slews faster without raising its zero.
+    comes up with Io, but the triangle still reaches the rail. The third attempt, 47, found
+    the cause in the fast boost itself.
 45. **Open: under mismatch the triangle's midpoint moves by 35 mV and the self-test reads
     NoGo.** The first mismatch sample of `make mismatch` put the midpoint at 0.536 V at tt and
     at ff_hot (self-test N2 = 24 and 27), while VA and VX errors stayed within their rows.
     Not traced yet. Suspects, from the circuit: the four weak inverters that time the two
     sampling windows (a threshold offset of 10 to 20 mV on their slow ramps moves a window by
     several nanoseconds, and each nanosecond on a 2 mV/ns ramp is 1 mV at the held
-    midpoint), and the servo's pairs. Next: one ramp and inverter chain timing both windows.
+    midpoint), and the servo's pairs. Since then (circuit of 47), the scratch copy of tri_loop
+    with one instance at 50 % duty, run over six mismatch samples at tt, put the held midpoint,
+    the servo's own input, at 0.475 to 0.503 V at 32 us (0.500 V without mismatch): the servo
+    itself is off by up to 25 mV. With the integral pair at twice and its mirror at four times
+    their area (same W/L) the same six samples gave 0.487 to 0.507 V, so the pair's offset is
+    one part and not the whole; the rest is not traced (a slow last approach of the integral
+    path, as at 45 % duty, is one candidate). Not adopted yet; the whole circuit's mismatch
+    runs were not repeated.
+46. **The decision time at ss_cold doubled when the bias was rebuilt.** cmp_tdec, which runs
+    300 ns from an operating point, read 10.7 ns at ss_cold (row: 10 ns) after the bias gained
+    its soft start and a 5 pF CGS from gc to ga; the old bias gave 5.7 ns. At the operating
+    point the clock is stopped, so the switched-capacitor Io loop has its hold node x2 at the
+    rail and gc at vdd; once the clock runs, gc slews back at 0.2 V/us through CGS and drags
+    ga, and with it ib_hi, ib_lo and the taps (ga fell 33 mV in the first 250 ns, the tap rose
+    0.5 mV between the two steps, and each 1 mV step met a moving trip point). The block was
+    never in that state in use, where the bias has run for microseconds. Fix, in the bench: gc
+    and x2 are held at their running values for each operating point (a guess from the
+    operating point, then a 1.5 us pre-roll with the clock running): 5.38 ns at ss_cold.
+47. **The fast boost of the integral path gave a third of its design current.** A scratch
+    copy of tri_loop with only the 45 % instance, run at ss_hot with ammeters in the integral
+    tail, read 57 nA in XIT and 147 nA in the boost XIFT even with the boost made three times
+    wider: the boost copied ind3's 0.42 um diode into a wide device, and the narrow device's
+    threshold differs, so the copy ratio fell from 6 to 2.6. vsd slewed at 6 to 9 mV/us and
+    needed about 25 us to reach the pull's imbalance at 45 % duty (about 0.1 Io); moving the
+    boost's switch to the supply side alone changed nothing. Fix: the boost copies io's own
+    diode (W/L 1/25 of XMI, about 0.35 uA) through a switch at the supply, and vref's fast
+    replica is scaled to match (eight times the boost). In the scratch runs at tt, ss_hot and
+    ff_hot the held midpoint then stayed within 44 mV of vcm from 12 us on at 45 % and 55 %
+    duty (within 22 mV at 32 us; ff_hot at 45 % the farthest), and tri_loop met tri_servo_pm
+    at all four corners (52.2 deg worst, ss_cold). Tried in the same scratch and dropped: the
+    proportional pair's tail tripled while fast is high (the held midpoint's lowest point rose
+    from 0.09 V to 0.21 V, but it was still 0.17 V low at 32 us), and the proportional pair
+    degenerated for three times its range at the same gm (the midpoint fell further).
