@@ -153,7 +153,8 @@ record, and design failures met on the way are in FUJIM design failures.
      - serious
      - Tones enter at vr, the reference of every servo transconductor, up to 611 kHz (four
        times the 140 to 160 kHz crossover); a twin without tones is subtracted (design
-       failure 43). Unmet at ss_hot with 45 % and 55 % duty (failure 44, on the pending list).
+       failure 43). Once the integral path's fast boost was mended (failures 44 and 47), met at
+       the four corners with 45, 50 and 55 % duty: 52.2 deg worst (ss_cold).
      - tri_loop ``servo_pm_deg`` (row tri_servo_pm) and the planted servo fault.
    * - F3
      - The servo ran out of range at the slow corners (it had to give 0.22 to 0.25 Io).
@@ -183,8 +184,9 @@ record, and design failures met on the way are in FUJIM design failures.
      - cmp_thr found thresholds with the bus nearly still, while in operation each crossing
        kicks the tap for about 300 ns.
      - serious
-     - Thresholds found with the bus crossing the tap at the triangle's slope, and taps that
-       recover within a half period.
+     - Thresholds found with the bus crossing the tap at the triangle's slope (each trip
+       searched +-24 mV, since the lag alone reaches 10 mV at ss_cold), and taps that recover
+       within a half period.
      - cmp_thr over 12 samples at every corner, with each tap's movement at its crossings.
    * - F8
      - Preamp gain 4.49 at ff_hot and a threshold sigma of 3.4 mV left no margin on the
@@ -201,7 +203,8 @@ record, and design failures met on the way are in FUJIM design failures.
    * - F10
      - cmp_thr, cmp_tdec and buf_ac fed their bias pins from ideal sinks.
      - serious
-     - Every bias pin in a bench is fed by fujim_bias.
+     - Every bias pin in a bench is fed by fujim_bias; the comparator benches start its
+       switched-capacitor loop in its running state (design failure 46).
      - The bench decks.
    * - F11
      - Mutations of the post-processing, the sequencer and the estimator survived the tests.

@@ -209,8 +209,9 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     itself is off by up to 25 mV. With the integral pair at twice and its mirror at four times
     their area (same W/L) the same six samples gave 0.487 to 0.507 V, so the pair's offset is
     one part and not the whole; the rest is not traced (a slow last approach of the integral
-    path, as at 45 % duty, is one candidate). Not adopted yet; the whole circuit's mismatch
-    runs were not repeated.
+    path, as at 45 % duty, is one candidate). Not adopted yet. The whole circuit, re-run over
+    two samples at tt and ff_hot on the present circuit, still puts the midpoint 40 mV high in
+    sample 1 (NoGo) and passes in sample 2.
 46. **The decision time at ss_cold doubled when the bias was rebuilt.** cmp_tdec, which runs
     300 ns from an operating point, read 10.7 ns at ss_cold (row: 10 ns) after the bias gained
     its soft start and a 5 pF CGS from gc to ga; the old bias gave 5.7 ns. At the operating

@@ -6,6 +6,99 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
+## The servo's fast boost and the comparator benches' bias, 2026-12-24 (evening)
+
+On commit d89be6b (the integral path's fast boost from io's diode; cmp_tdec and cmp_thr start
+the bias in its running state; cmp_thr searches +-24 mV). Each run `signoff sim
+signoff/fujim.toml BENCH --corner C -j 1`, in its own folder (--out), with up to ten
+simulations sharing the 8 cores.
+
+`top` at the four corners side by side from 16:29 (26 to 32 minutes each), comparator core
+extracted, every other block on its schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| top.va_err_pct | 1.44 | 1.88 | 1.83 | 1.37 |
+| top.vx_err_mv | 2.45 | 2.76 | 2.15 | 2.24 |
+| top.function_ok | 1 | 1 | 1 | 1 |
+| top.idd_ma | 1.198 | 1.037 | 1.068 | 1.409 |
+| top.mid_spread_mv | 0.71 | 0.97 | 1.29 | 2.18 |
+| top.tri_va_v / tri_vx_v | 0.2436 / 0.5039 | 0.2332 / 0.5031 | 0.2426 / 0.5084 | 0.2494 / 0.5057 |
+| self-test N1/N2 | 52/46 | 48/43 | 53/45 | 53/48 |
+| ramp N1/N2 | 22/68 | 23/66 | 21/68 | 20/69 |
+
+`tri_loop` at the four corners side by side from 16:29, schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tri_loop.ota_pm_deg | 63.9 | 66.4 | 66.2 | 61.3 |
+| tri_loop.servo_pm_deg (worst of 45, 50, 55 % duty) | 53.9 | 52.2 | 62.7 | 54.3 |
+| servo_pm at 45 / 50 / 55 % duty (deg) | 54.3 / 54.0 / 53.9 | 52.2 / 52.2 / 53.0 | 62.7 / 63.0 / 63.8 | 54.3 / 54.6 / 55.5 |
+| servo crossover at 50 % (kHz) | 143 | 156 | 110 | 132 |
+| servo_share at 45 / 50 / 55 % duty | 0.28 / 0.50 / 0.71 | 0.28 / 0.50 / 0.72 | 0.27 / 0.50 / 0.76 | 0.30 / 0.47 / 0.69 |
+| ota_branch_io | 3.09 | 1.83 | 2.62 | 5.28 |
+
+`cmp_tdec` one corner after another (15:52 to 16:15), comparator core extracted: tdec_ns 1.99
+(tt), 5.38 (ss_cold), 2.29 (ss_hot), 1.16 (ff_hot). At ss_cold the same bench without the
+bias pre-roll gave 10.75 ns, and with the bias of commit c9175e7 5.66 ns (FUJIM design
+failures, 46).
+
+`cmp_thr --samples 12 -j 3` at ss_cold (from 15:57), then `-j 2` at tt, ss_hot and ff_hot
+one after another, comparator core extracted: worst err_mv 3.06 (ss_cold, sample 7), 3.41
+(tt, sample 7), 3.74 (ss_hot, sample 7), 4.71 (ff_hot, sample 7). Every one of the 48 runs gave a figure; before the
+change, ss_cold sample 12 gave none (its rising and falling trips lay 16 mV either side of
+the tap, a lag of about 10 mV, while its threshold, their mean, was within 5 mV).
+
+The planted fault tests/faults/servo_hold_cap_tenfold.patch applied to a copy of the tree
+(`patch -p1`), then `signoff sim signoff/fujim.toml tri_loop --corner tt` from 17:04:
+tri_servo_pm 28.0 deg against the row's 45 (53.9 deg without the fault), so sign-off can count
+the fault as caught.
+
+Scratch runs (a copy of tri_loop with one servo instance and no tones, not part of the
+project): the 45 % and 55 % instances at tt, ss_hot and ff_hot (FUJIM design failures, 47), and
+the 50 % instance over six mismatch samples at tt (FUJIM design failures, 45).
+
+## Mismatch, 2026-12-24 (evening, two samples)
+
+On commit d89be6b: `signoff sim signoff/fujim.toml top --corner C --samples 2 -j 2 --out
+build/mismatch/C` at tt and ff_hot side by side from 17:31 (about 45 minutes), the kit's fixed
+seeds, comparator core extracted. Samples 3 and 4 of `make mismatch` were not run.
+
+| run | va_err_pct | vx_err_mv | function_ok | self-test N1/N2 | triangle VA / VX at the bus (V) |
+|---|---|---|---|---|---|
+| tt, nominal | 1.44 | 2.45 | 1 | 52/46 | 0.2436 / 0.5039 |
+| tt, sample 1 | 1.65 | 2.33 | 0 | 68/19 | 0.2293 / 0.5442 |
+| tt, sample 2 | 1.69 | 1.85 | 1 | 62/50 | 0.2644 / 0.5123 |
+| ff_hot, nominal | 1.37 | 2.24 | 1 | 53/48 | 0.2494 / 0.5057 |
+| ff_hot, sample 1 | 1.13 | 2.33 | 0 | 70/23 | 0.2372 / 0.5434 |
+| ff_hot, sample 2 | 1.21 | 2.51 | 1 | 63/50 | 0.2686 / 0.5154 |
+
+The monitor's own VA and VX errors stay within their rows in every sample; in sample 1 the
+triangle's midpoint sits 40 mV high at both corners (35 mV before the servo's boost was
+mended), so the self-test's N2 falls under its limit and it reads NoGo (FUJIM design failures,
+45). Sample 2 passes, with the triangle's amplitude 8 to 10 % above nominal.
+
+## Triangle loops and comparators at the crossings, 2026-12-24 (evening)
+
+On commit d89be6b. `make crossings CROSSING_BENCHES=tri_loop` from 17:12 (the five crossings
+side by side, 31 to 47 minutes each beside up to nine other simulations), and `signoff sim
+crossings/fujim_crossings.toml cmp_tdec --corner C` one crossing after another from 17:13
+(comparator core extracted), then cmp_thr as below. Every row met:
+
+| figure | ss_cold_lowrc | ss_hot_lowrc | ff_cold_highrc | ff_hot_highrc | ff_hot_lowv |
+|---|---|---|---|---|---|
+| tri_loop.ota_pm_deg | 59.1 | 60.2 | 67.9 | 67.3 | 61.5 |
+| tri_loop.servo_pm_deg (worst of 45, 50, 55 %) | 50.3 | 59.5 | 48.7 | 54.2 | 55.1 |
+| servo_pm at 45 / 50 / 55 % duty (deg) | 50.3 / 50.6 / 50.7 | 60.4 / 59.5 / 60.6 | 49.9 / 48.7 / 51.1 | 54.2 / 56.4 / 56.0 | 55.1 / 55.9 / 56.0 |
+| servo_share at 45 / 50 / 55 % duty | 0.28 / 0.49 / 0.70 | 0.28 / 0.50 / 0.76 | 0.28 / 0.48 / 0.69 | 0.31 / 0.48 / 0.70 | 0.30 / 0.48 / 0.69 |
+| ota_branch_io | 3.16 | 4.52 | 2.14 | 3.01 | 5.10 |
+| cmp_tdec.tdec_ns | 5.14 | 2.18 | 1.61 | 1.28 | 1.56 |
+| cmp_thr.err_mv (worst of 12 samples) | 2.87 | 3.53 | 3.43 | 4.77 | 4.23 |
+
+cmp_thr: `signoff sim crossings/fujim_crossings.toml cmp_thr --corner C --samples 12 -j 3`
+from 17:59, two crossings at a time (ff_hot_lowv from 18:33 with `-j 6`), comparator core
+extracted; every one of the 60 runs gave a figure, the worst each time in sample 7.
+
 ## The whole circuit at the four corners, 2026-12-24
 
 `signoff sim signoff/fujim.toml top --corner C -j 1`, the four corners side by side from
