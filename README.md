@@ -66,11 +66,11 @@ nothing is yet.
 At the five crossings of the specification's ranges every bench run there met its rows
 (schematic, comparator core extracted): tri_loop, cmp_tdec and cmp_thr on the present circuit
 (worst servo margin 48.7° at ff_cold_highrc; run record, "Triangle loops and comparators at
-the crossings"), the buffer, bus-switch and bias benches on the same circuits a day earlier
-(run record, "Crossings"). Two mismatch samples of the whole circuit at tt and ff_hot: the monitor's VA and
-VX errors stayed within their rows in both, but in sample 1 the triangle's midpoint sat 40 mV
-high and the self-test read NoGo (run record, "Mismatch, 2026-12-24 (evening, two samples)");
-both are on signoff/pending.
+the crossings"), the buffer, bus-switch and bias benches earlier the same day on the same
+circuits (run record, "Crossings"). Two mismatch samples of the whole circuit at tt and
+ff_hot: the monitor's VA and VX errors stayed within their rows in both, but in sample 1 the
+triangle's midpoint sat 40 mV high and the self-test read NoGo (run record, "Mismatch,
+2026-12-24 (evening, two samples)"); this stands on signoff/pending.
 
 ## Set-up and use
 

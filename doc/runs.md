@@ -54,8 +54,8 @@ The planted fault tests/faults/servo_hold_cap_tenfold.patch applied to a copy of
 tri_servo_pm 28.0 deg against the row's 45 (53.9 deg without the fault), so sign-off can count
 the fault as caught.
 
-Scratch runs (a copy of tri_loop with one servo instance and no tones, not part of the
-project): the 45 % and 55 % instances at tt, ss_hot and ff_hot (FUJIM design failures, 47), and
+Scratch runs, schematic (a copy of tri_loop with one servo instance and no tones, not part
+of the project): the 45 % and 55 % instances at tt, ss_hot and ff_hot (FUJIM design failures, 47), and
 the 50 % instance over six mismatch samples at tt (FUJIM design failures, 45).
 
 ## Mismatch, 2026-12-24 (evening, two samples)
