@@ -43,34 +43,11 @@ cw_vcm vcm 0 8f
 xcore vdd 0 vref clk atb ib_hi ib_lo hi lo vcm fujim_core
 xsh hi 0 0 vdd vdd hi_seq sky130_fd_sc_hd__buf_1
 xsl lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
-* The bias runs as after its start-up. With the clock stopped, as at the operating point, the
-* switched-capacitor Io loop of fujim_bias has its hold node x2 charged high and its pass gate
-* gc at the rail; once the clock runs, gc slews back through CGS (5 pF onto ga) for several us
-* and drags ga, ib_hi and ib_lo with it (at ss_cold ga fell 33 mV in the first 250 ns, and the
-* 1 mV steps read 10.7 ns). So gc and x2 are held at their running values for every operating
-* point (.ic, released at t = 0): a first guess from the operating point, then a 1.5 us pre-roll
-* with the clock running, read 3 ns after a falling clock edge (the phase of t = 0: clock low,
-* Csc switched to ground).
-.param gc0=0.2 x20=0.5
-.ic v(xbias.xcore.gc)={gc0} v(xbias.x2)={x20}
+* the bias runs as after its start-up (see the file)
+.include benches/bias_preroll.inc
 .control
 save v(atb) v(hi) v(lo) v(clk) v(vdd) v(xcore.vrp) v(xcore.vrn) v(xcore.xchi.sq) v(xcore.xchi.sqb) v(xcore.xclo.sq) v(xcore.xclo.sqb) v(xbias.xcore.gc) v(xbias.x2) v(xbias.xcore.ga) v(vcm)
-* guess: gc sits about 80 mV under ga (XPS is 0.68 of XP1 and carries Io, about vcm/R), x2 at vcm
-op
-let gcg = v(xbias.xcore.ga) - 0.08
-let x2g = v(vcm)
-alterparam gc0 = $&gcg
-alterparam x20 = $&x2g
-reset
-tran 2n 1.503u
-meas tran gc_pre find v(xbias.xcore.gc) at=1.503u
-meas tran x2_pre find v(xbias.x2) at=1.503u
-meas tran ga_pre find v(xbias.xcore.ga) at=1.503u
-alterparam gc0 = $&gc_pre
-alterparam x20 = $&x2_pre
-echo "bias_gc_v = $&gc_pre"
-echo "bias_x2_v = $&x2_pre"
-echo "bias_ga_v = $&ga_pre"
+source benches/bias_preroll.ngs
 * search state lives in the const plot, which every transient's plot can see
 setplot const
 * hi: bracket vrp -+ 20 mV (the nominal tap; the measured tap is printed beside it)

@@ -66,34 +66,12 @@ xlio io io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
 cw_ib_hi ib_hi 0 5f
 cw_ib_lo ib_lo 0 5f
 cw_vcm vcm 0 8f
-* The bias runs as after its start-up. With the clock stopped, as at the operating point, the
-* switched-capacitor Io loop of fujim_bias has its hold node x2 charged high and its pass gate
-* gc at the rail; once the clock runs, gc slews back through CGS (5 pF onto ga) for several us
-* and drags ga, ib_hi and ib_lo with it. So gc and x2 are held at their running values for
-* every operating point (.ic, released at t = 0): a first guess from the operating point, then
-* a 1.5 us pre-roll with the clock running (the bus as in the first transient), read 3 ns after
-* a falling clock edge (the phase of t = 0: clock low, Csc switched to ground).
-.param gc0=0.2 x20=0.5
-.ic v(xbias.xcore.gc)={gc0} v(xbias.x2)={x20}
+* the bias runs as after its start-up (see the file)
+.include benches/bias_preroll.inc
 
 .control
 save v(atb) v(hi) v(lo) v(clk) v(xcore.vrp) v(xcore.vrn) v(vdd) v(xbias.xcore.gc) v(xbias.x2) v(xbias.xcore.ga) v(vcm)
-* guess: gc sits about 80 mV under ga (XPS is 0.68 of XP1 and carries Io, about vcm/R), x2 at vcm
-op
-let gcg = v(xbias.xcore.ga) - 0.08
-let x2g = v(vcm)
-alterparam gc0 = $&gcg
-alterparam x20 = $&x2g
-reset
-tran 2n 1.503u
-meas tran gc_pre find v(xbias.xcore.gc) at=1.503u
-meas tran x2_pre find v(xbias.x2) at=1.503u
-meas tran ga_pre find v(xbias.xcore.ga) at=1.503u
-alterparam gc0 = $&gc_pre
-alterparam x20 = $&x2_pre
-echo "bias_gc_v = $&gc_pre"
-echo "bias_x2_v = $&x2_pre"
-echo "bias_ga_v = $&ga_pre"
+source benches/bias_preroll.ngs
 reset
 
 * ---- quiet taps and their recovery

@@ -145,7 +145,7 @@ record, and design failures met on the way are in FUJIM design failures.
      - The midpoint sampled once on each ramp and shared onto one capacitor (no ripple
        filter in the loop), a PI correction into the summing node with its integral zero well
        below the crossover, a fast boost that fades before the count (design failures 37 to
-       42). Top bench midpoint spread 0.8 to 2.9 mV at the four corners.
+       42). Top bench midpoint spread 0.9 to 2.0 mV at the four corners.
      - top ``mid_spread_mv`` and ``va_err_pct`` at every corner; tri_loop ``servo_pm_deg``.
    * - F2
      - tri_loop broke the servo loop at one path and stopped its tones below crossover:
@@ -154,13 +154,13 @@ record, and design failures met on the way are in FUJIM design failures.
      - Tones enter at vr, the reference of every servo transconductor, up to 611 kHz (four
        times the 140 to 160 kHz crossover); a twin without tones is subtracted (design
        failure 43). Once the integral path's fast boost was mended (failures 44 and 47), met at
-       the four corners with 45, 50 and 55 % duty: 52.2 deg worst (ss_cold).
+       the four corners with 45, 50 and 55 % duty: 52.6 deg worst (ss_cold).
      - tri_loop ``servo_pm_deg`` (row tri_servo_pm) and the planted servo fault.
    * - F3
      - The servo ran out of range at the slow corners (it had to give 0.22 to 0.25 Io).
      - serious
      - The pull's diode drain held at the steering switch's level by a replica, and the servo
-       working on both sides of zero: share 0.50 at 50 % duty at every corner run.
+       working on both sides of zero: share 0.47 to 0.50 at 50 % duty at the four corners.
      - tri_loop prints the servo's current as a share of its range at every corner.
    * - F4
      - Io started in 22.8 us at ss_cold, with an overshoot to 24.8 uA.
@@ -193,7 +193,9 @@ record, and design failures met on the way are in FUJIM design failures.
        threshold row.
      - serious
      - Preamp gain of at least 6 at every corner, and a recorded mismatch run of the whole
-       circuit.
+       circuit: four samples at tt and at ff_hot, function 1 in each, VA error at most 2.95 %
+       (tt sample 2), VX error at most 3.96 mV, once the servo's integral pair and the
+       sampling windows were hardened against mismatch (design failures 45 and 48).
      - The preamp gain printed at every corner; ``make mismatch`` in the run record.
    * - F9
      - The bus switch's resistance and the buffer's following range had no judged figure.

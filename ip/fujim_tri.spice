@@ -65,39 +65,43 @@ XDBN pb t1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 p
 * zero around the fixed push Io and pull 2 Io. Tails are copies of io.
 
 * sampling windows from linear ramps that start at the tclk edges: each ramp is a copy of io
-* charging 0.1 pF, held at vss during the other half period. A window is a pair of nfets in
-* series: the first is gated by a fast ramp (on from about 30 ns), the second by a weak inverter
-* of a slower ramp (off when that ramp passes the inverter's threshold). The gates swing fully but
-* move over tens of ns, and nothing switches sharply away from the tclk edges.
-* ramps after the rising edge: rua (3.4 uA) opens CA's window, rxa (0.78 uA) closes it near 115 ns
+* charging 0.2 pF (MIM at 2 fF/um2), held at vss during the other half period. A window is a
+* pair of nfets in series: the first is gated by a fast ramp (on from about 30 ns), the second
+* by a weak inverter of a slower ramp (off when that ramp passes the inverter's threshold). The
+* gates swing fully but move over tens of ns, and nothing switches sharply away from the tclk
+* edges.
+* ramps after the rising edge: rua (3.4 uA) opens CA's window, rxa closes it near 127 ns, 14 ns
+* before the share opens: at 118 ns against a share at 129 ns, CA was still on the ramp when the
+* share began in some mismatch samples. rxa's copy is long (L=4) and its inverter L=2 W=0.84 so
+* that their mismatch moves the closing by little, and CX 0.18 pF sets the time
 XRU1 rua io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCU1 rua vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XZU1 rua t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRX1 rxa io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.74 nf=1 ad=0.215 as=0.215 pd=1.9 ps=1.9
-XCX1 rxa vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XRX1 rxa io vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1.86 nf=1 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XCX1 rxa vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5
 XZX1 rxa t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIU1P gua1 rua vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIU1N gua1 rua vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIU2P gua gua1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIU2N gua gua1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIX1P gxa rxa vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIX1N gxa rxa vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIX1P gxa rxa vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIX1N gxa rxa vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ramps after the falling edge: rub and rxb, the same for CB
 XRU2 rub io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCU2 rub vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XZU2 rub t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRX2 rxb io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.74 nf=1 ad=0.215 as=0.215 pd=1.9 ps=1.9
-XCX2 rxb vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XRX2 rxb io vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1.86 nf=1 ad=0.539 as=0.539 pd=4.3 ps=4.3
+XCX2 rxb vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5
 XZX2 rxb t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIU3P gub1 rub vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIU3N gub1 rub vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIU4P gub gub1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIU4N gub gub1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIX2P gxb rxb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIX2N gxb rxb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* share after the rising edge: rs1 (0.64 uA, one weak inverter) opens it near 140 ns, rs2
+XIX2P gxb rxb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIX2N gxb rxb vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* share after the rising edge: rs1 (0.53 uA, one weak inverter) opens it near 141 ns, rs2
 * (0.44 uA into 0.16 pF, two weak inverters) closes it near 190 ns
-XRS1 rs1 io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.61 nf=1 ad=0.177 as=0.177 pd=1.8 ps=1.8
+XRS1 rs1 io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.51 nf=1 ad=0.148 as=0.148 pd=1.6 ps=1.6
 XCS1 rs1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XZS1 rs1 t1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIS1P gs1n rs1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -164,11 +168,14 @@ XIT int ind3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1.26 nf=1 ad=0.365 as=0.365 p
 * switch sits at the supply, where fib turns it fully on
 XIFS ift fib vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIFT int io ift vdd sky130_fd_pr__pfet_01v8 L=4 W=0.63 nf=1 ad=0.183 as=0.183 pd=1.84 ps=1.84
-* midpoint up, vsd up, more current into sum
-XIA ind smg int int sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIC vsd vr int int sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XID ind ind vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIE vsd ind vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* midpoint up, vsd up, more current into sum. This pair and its mirror alone set the held
+* midpoint's offset, so they are regular-Vt and large: the lvt pfet's Vt mismatch is 10.9 mV.um
+* against 5.9 for pfet_01v8, and at 2 um2 lvt devices put one mismatch sample's midpoint 40 mV
+* off. Pair 8 um2 (about 2 mV a device), mirror L=4 (about 1.7 mV): near 4 mV at the input
+XIA ind smg int int sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIC vsd vr int int sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XID ind ind vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIE vsd ind vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vref: a replica of the integral's mirror diode at its current density for half the tail, in
 * both modes, at 16 times its size (0.6 uA): about 50 kohm, so vref settles within a microsecond of
@@ -181,7 +188,7 @@ XIE vsd ind vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=
 XRFN vref io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XRFT rft io vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=5.04 nf=1 ad=1.46 as=1.46 pd=10.7 ps=10.7
 XRFS vref fib rft vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRFD vref vref vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRFD vref vref vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCR vref vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 * CS 20 pF from vsd to vref: at power-up vsd starts at vref, where the integral path gives no
 * correction, so the servo starts from the fixed push and pull instead of a rail

@@ -37,8 +37,10 @@ picture).
 
 ## Results
 
-Figures from the runs named in "FUJIM run record" (section "The servo's fast boost and the
-comparator benches' bias", 2026-12-24): the top bench and the comparator benches stand on the
+Figures from the runs named in "FUJIM run record": the top bench and tri_loop from section
+"Mismatch-hardened servo and sampling windows" (2026-12-24), the comparator benches from
+section "The servo's fast boost and the comparator benches' bias" (the same day; the
+comparators have not changed since). The top bench and the comparator benches stand on the
 drawn and extracted comparator core (layout/fujim_core.py, 168 x 93 um), every other block on
 its schematic. Worst over the locked corners tt, ss_cold, ss_hot and ff_hot unless a corner is
 named; rows marked pending stand on signoff/pending. The buffer, bus-switch and bias figures
@@ -53,24 +55,26 @@ nothing is yet.
 | va_err_tt: VA error at tt | ≤ 2 % | 1.44 % | extracted core | met |
 | va_err: VA error, every corner | ≤ 3 % | 1.88 % (ss_cold) | extracted core | met |
 | vx_err: VX error, every corner | ≤ 20 mV | 2.76 mV (ss_cold) | extracted core | met |
-| idd at tt | ≤ 1.5 mA | 1.198 mA | extracted core | met |
+| idd at tt | ≤ 1.5 mA | 1.197 mA | extracted core | met |
 | cmp_threshold, 12 mismatch samples | ≤ 10 mV | 4.71 mV (ff_hot) | extracted core | met |
 | cmp_decision, 1 mV beyond the trip | ≤ 10 ns | 5.38 ns (ss_cold) | extracted core | met |
 | buf_ugb / buf_pm / buf_follow | ≥ 20 MHz / ≥ 55° / ≤ 10 mV | 59.2 MHz / 58.7° / 1.05 mV | schematic | met |
 | bus_switch_r, 0.2 to 0.8 V | ≤ 100 Ω | 33.9 Ω (ss_hot) | schematic | met |
-| tri_ota_pm, both multiplexer states | ≥ 45° | 61.3° (ff_hot) | schematic | met |
-| tri_servo_pm, 45, 50 and 55 % tclk duty | ≥ 45° | 52.2° (ss_cold) | schematic | met |
+| tri_ota_pm, both multiplexer states | ≥ 45° | 61.1° (ff_hot) | schematic | met |
+| tri_servo_pm, 45, 50 and 55 % tclk duty | ≥ 45° | 52.6° (ss_cold) | schematic | met |
 | bias_pm / bias_startup | ≥ 45° / ≤ 10 µs | 68.9° / 2.9 µs at ss_cold | schematic | met |
 | model_match, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | pending |
 
 At the five crossings of the specification's ranges every bench run there met its rows
-(schematic, comparator core extracted): tri_loop, cmp_tdec and cmp_thr on the present circuit
-(worst servo margin 48.7° at ff_cold_highrc; run record, "Triangle loops and comparators at
-the crossings"), the buffer, bus-switch and bias benches earlier the same day on the same
-circuits (run record, "Crossings"). Two mismatch samples of the whole circuit at tt and
-ff_hot: the monitor's VA and VX errors stayed within their rows in both, but in sample 1 the
-triangle's midpoint sat 40 mV high and the self-test read NoGo (run record, "Mismatch,
-2026-12-24 (evening, two samples)"); this stands on signoff/pending.
+(schematic, comparator core extracted): tri_loop on the present circuit (worst servo margin
+50.4° at ff_cold_highrc; run record, "Mismatch-hardened servo and sampling windows"),
+cmp_tdec and cmp_thr on the present comparators (run record, "Triangle loops and comparators
+at the crossings"), and the buffer, bus-switch and bias benches on the same circuits as
+landed (run record, "Crossings"). `make mismatch`, four fixed-seed samples of the whole
+circuit at tt and at ff_hot (same run record section): function 1 in every sample, VA error
+at most 2.95 % (tt sample 2, within va_err's 3 %; three of the four tt samples are above the
+2 % that va_err_tt sets for the nominal circuit, from the comparators' untrimmed offsets), VX
+error at most 3.96 mV, and the triangle's midpoint within 13 mV of vcm.
 
 ## Set-up and use
 

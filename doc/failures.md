@@ -197,8 +197,8 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     diode had to charge the replica's gates (vref came up 4 us after Io at ss_hot); vref now
     comes up with Io, but the triangle still reaches the rail. The third attempt, 47, found
     the cause in the fast boost itself.
-45. **Open: under mismatch the triangle's midpoint moves by 35 mV and the self-test reads
-    NoGo.** The first mismatch sample of `make mismatch` put the midpoint at 0.536 V at tt and
+45. **Under mismatch the triangle's midpoint moved by 35 mV and the self-test read NoGo**
+    (closed by 48). The first mismatch sample of `make mismatch` put the midpoint at 0.536 V at tt and
     at ff_hot (self-test N2 = 24 and 27), while VA and VX errors stayed within their rows.
     Not traced yet. Suspects, from the circuit: the four weak inverters that time the two
     sampling windows (a threshold offset of 10 to 20 mV on their slow ramps moves a window by
@@ -209,9 +209,9 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     itself is off by up to 25 mV. With the integral pair at twice and its mirror at four times
     their area (same W/L) the same six samples gave 0.487 to 0.507 V, so the pair's offset is
     one part and not the whole; the rest is not traced (a slow last approach of the integral
-    path, as at 45 % duty, is one candidate). Not adopted yet. The whole circuit, re-run over
-    two samples at tt and ff_hot on the present circuit, still puts the midpoint 40 mV high in
-    sample 1 (NoGo) and passes in sample 2.
+    path, as at 45 % duty, is one candidate). That enlargement alone was not adopted. The
+    whole circuit, re-run over two samples at tt and ff_hot on the circuit of 47, still put
+    the midpoint 40 mV high in sample 1 (NoGo) and passed in sample 2. Traced in 48.
 46. **The decision time at ss_cold doubled when the bias was rebuilt.** cmp_tdec, which runs
     300 ns from an operating point, read 10.7 ns at ss_cold (row: 10 ns) after the bias gained
     its soft start and a 5 pF CGS from gc to ga; the old bias gave 5.7 ns. At the operating
@@ -237,3 +237,23 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     proportional pair's tail tripled while fast is high (the held midpoint's lowest point rose
     from 0.09 V to 0.21 V, but it was still 0.17 V low at 32 us), and the proportional pair
     degenerated for three times its range at the same gm (the midpoint fell further).
+48. **The triangle's midpoint under mismatch was set by the integral pair and by CA's window
+    closing just before the share** (the cause of 45). In the scratch copy of tri_loop (one
+    instance at 50 % duty, no tones) over six mismatch samples at tt, the circuit of 47 put the
+    triangle's midpoint (its mean of maximum and minimum over 21.5 to 23.9 us) 16.9 mV low to
+    8.7 mV high of vcm (sigma 10.4 mV), the held midpoint, the servo's input, at sigma 9.4 mV,
+    and the midpoint 0.6 mV under to 15.8 mV above the held one. Two parts: the integral pair
+    and its mirror were lvt devices of 2 um2 (the lvt pfet's Vt mismatch is 10.9 mV.um against
+    5.9 for pfet_01v8), and CA's window closed near 118 ns while the share opened near 129 ns,
+    so where a closing inverter was slow CA still tracked the ramp as it was shared. First
+    attempt: the integral pair and mirror alone made large (midpoint sigma 5.2 mV). Second and
+    third: the closing ramps slowed without moving the share, which put the closing after the
+    share (148 ns against 129.5 ns) and the midpoint 33 to 6 mV under the held one (worse).
+    Fix (fourth): the integral pair regular-Vt at L=2 W=4, its mirror and vref's replica at
+    L=4; the closing ramps' copies L=4 into 0.18 pF with their inverters at L=2 W=0.84, so
+    that a closing moves by little; the share opens later (near 141 ns, rs1 0.53 uA) and CA
+    closes near 127 ns, 14 ns before it. The same six samples then put the midpoint 6.1 mV
+    low to 1.5 mV high (sigma 2.7 mV) and 0.1 to 7.5 mV above the held one. `make mismatch`
+    on the whole circuit (four samples at tt and at ff_hot) then put the triangle's midpoint at
+    the bus within 13 mV of vcm in every sample, and every self-test read Go (FUJIM run record,
+    "Mismatch-hardened servo and sampling windows").

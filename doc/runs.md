@@ -6,6 +6,91 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
+## Mismatch-hardened servo and sampling windows, 2026-12-24 (night)
+
+On the circuit of FUJIM design failures, 48 (the integral pair regular-Vt and large, the
+closing ramps long, the share later), with cmp_tdec and cmp_thr taking the bias pre-roll from
+benches/bias_preroll.inc and .ngs. Each run `signoff sim signoff/fujim.toml BENCH --corner C`,
+in its own folder (--out), comparator core extracted, every other block on its schematic.
+
+A first launch at 23:03 put 21 simulations on the 8 cores (the runs below, the five
+crossings and `make mismatch JOBS=4`); sign-off's 60-minute time-out ended every one of them
+before it finished, and none gave a row. They were started again as follows.
+
+`cmp_tdec --corner tt -j 1` at 23:04, beside the first launch: tdec_ns 1.99 (1.99 before the
+pre-roll moved into its own file).
+
+`tri_loop -j 1` at the four corners side by side from 00:10, beside the two `top` runs below
+and `make mismatch JOBS=2`, schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tri_loop.ota_pm_deg | 63.9 | 66.3 | 66.2 | 61.1 |
+| tri_loop.servo_pm_deg (worst of 45, 50, 55 % duty) | 54.3 | 52.6 | 62.9 | 55.0 |
+| servo_pm at 45 / 50 / 55 % duty (deg) | 54.4 / 54.3 / 55.2 | 52.6 / 53.0 / 55.3 | 63.3 / 62.9 / 63.5 | 55.3 / 55.0 / 55.6 |
+| servo crossover at 50 % (kHz) | 142 | 154 | 108 | 128 |
+| servo_share at 45 / 50 / 55 % duty | 0.27 / 0.50 / 0.71 | 0.27 / 0.49 / 0.68 | 0.26 / 0.50 / 0.76 | 0.27 / 0.47 / 0.70 |
+| ota_branch_io | 3.09 | 1.83 | 2.62 | 5.28 |
+
+`top -j 1` at ss_cold and ss_hot from 00:10; `make mismatch JOBS=2` from 00:14 (two at a
+time at each of tt and ff_hot, the kit's fixed seeds, about 30 minutes a run), whose nominal
+runs give tt and ff_hot:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| top.va_err_pct | 1.44 | 1.88 | 1.83 | 1.22 |
+| top.vx_err_mv | 2.45 | 2.76 | 1.89 | 1.93 |
+| top.function_ok | 1 | 1 | 1 | 1 |
+| top.idd_ma | 1.197 | 1.036 | 1.069 | 1.409 |
+| top.mid_spread_mv | 2.00 | 0.93 | 1.54 | 1.07 |
+| top.tri_va_v / tri_vx_v | 0.2441 / 0.5019 | 0.2332 / 0.5041 | 0.2430 / 0.4991 | 0.2490 / 0.4975 |
+| self-test N1/N2 | 51/48 | 49/42 | 49/50 | 50/52 |
+| ramp N1/N2 | 22/68 | 23/66 | 21/68 | 20/69 |
+
+The mismatch samples, every one of them (`make mismatch`, build/mismatch.log):
+
+| run | va_err_pct (self-test / ramp estimate) | vx_err_mv | function_ok | self-test N1/N2 | ramp N1/N2 | triangle VA / VX at the bus (V) | mid_spread_mv |
+|---|---|---|---|---|---|---|---|
+| tt, nominal | 1.44 (0.11 / 1.44) | 2.45 | 1 | 51/48 | 22/68 | 0.2441 / 0.5019 | 2.00 |
+| tt, sample 1 | 1.74 (-0.27 / 1.13) | 1.97 | 1 | 52/36 | 25/64 | 0.2296 / 0.5127 | 1.92 |
+| tt, sample 2 | 2.95 (0.94 / 2.95) | 2.45 | 1 | 59/53 | 26/66 | 0.2647 / 0.5045 | 2.21 |
+| tt, sample 3 | 2.56 (-0.75 / 2.56) | 1.76 | 1 | 52/45 | 26/66 | 0.2431 / 0.5058 | 1.67 |
+| tt, sample 4 | 2.01 (-0.82 / 1.40) | 2.03 | 1 | 53/52 | 22/68 | 0.2564 / 0.5014 | 1.41 |
+| ff_hot, nominal | 1.22 (0.07 / -0.14) | 1.93 | 1 | 50/52 | 20/69 | 0.2490 / 0.4975 | 1.07 |
+| ff_hot, sample 1 | 1.32 (-0.95 / 0.71) | 1.39 | 1 | 51/41 | 24/65 | 0.2368 / 0.5090 | 1.62 |
+| ff_hot, sample 2 | 1.92 (0.41 / 1.92) | 3.96 | 1 | 56/57 | 24/68 | 0.2680 / 0.5013 | 1.78 |
+| ff_hot, sample 3 | 1.14 (0.51 / 0.53) | 1.58 | 1 | 52/50 | 24/66 | 0.2478 / 0.5027 | 1.55 |
+| ff_hot, sample 4 | 2.11 (-0.44 / 2.11) | 1.80 | 1 | 52/56 | 22/71 | 0.2606 / 0.4969 | 1.71 |
+
+va_err_pct is the row's figure, the worst that the post-processing finds for either counting
+run; in brackets are the self-test's and the ramp's own VA errors. function_ok is 1 in every
+sample (the self-test and ramp runs read Go, the narrowed limits NoGo), and every VA and VX
+error is within va_err (3 %) and vx_err (20 mV). The worst VA error, 2.95 % in tt sample 2,
+is the ramp's, as is the nominal's 1.44 %: each comparator's untrimmed offset moves the
+window, and 1 mV on one threshold is a third of a per cent of VA on the 300 mV window (the
+self-test's counts put sample 2's effective thresholds 2.0 mV under VR+ and 1.7 mV over VR-).
+Three of the four tt samples are above the 2 % that va_err_tt sets for the nominal circuit at
+tt. The triangle's midpoint at the bus stayed within 13 mV of vcm in every sample (tt sample 1
+at 0.5127 V, where the circuit before the change put it 40 mV high) and its amplitude within
+0.230 to 0.268 V.
+
+`make crossings CROSSING_BENCHES=tri_loop` from 00:58 (the five crossings side by
+side, beside the last runs of `make mismatch`; 25 to 46 minutes each), schematic. Every row
+met; the comparator, buffer, bus-switch and bias benches were not run again (those blocks
+did not change; their crossing figures are in the sections below):
+
+| figure | ss_cold_lowrc | ss_hot_lowrc | ff_cold_highrc | ff_hot_highrc | ff_hot_lowv |
+|---|---|---|---|---|---|
+| tri_loop.ota_pm_deg | 59.1 | 60.2 | 67.9 | 67.1 | 61.4 |
+| tri_loop.servo_pm_deg (worst of 45, 50, 55 %) | 51.2 | 60.1 | 50.4 | 56.4 | 55.6 |
+| servo_pm at 45 / 50 / 55 % duty (deg) | 51.2 / 51.5 / 52.7 | 60.1 / 60.4 / 60.7 | 50.5 / 50.4 / 51.4 | 56.4 / 57.0 / 57.2 | 56.2 / 55.6 / 56.2 |
+| servo_share at 45 / 50 / 55 % duty | 0.27 / 0.48 / 0.68 | 0.27 / 0.49 / 0.76 | 0.28 / 0.48 / 0.69 | 0.27 / 0.47 / 0.72 | 0.26 / 0.47 / 0.70 |
+| ota_branch_io | 3.17 | 4.52 | 2.14 | 3.01 | 5.10 |
+
+Scratch runs, schematic (copies of tri_loop with one servo instance at 50 % duty and no tones,
+not part of the project), six mismatch samples at tt for each of four variants of the circuit
+(FUJIM design failures, 48).
+
 ## The servo's fast boost and the comparator benches' bias, 2026-12-24 (evening)
 
 On commit d89be6b (the integral path's fast boost from io's diode; cmp_tdec and cmp_thr start
