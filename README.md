@@ -37,17 +37,12 @@ picture).
 
 ## Results
 
-Figures from the runs named in "FUJIM run record": the top bench and tri_loop from section
-"Mismatch-hardened servo and sampling windows" (2026-12-24), the comparator benches from
-section "The servo's fast boost and the comparator benches' bias" (the same day; the
-comparators have not changed since). The top bench and the comparator benches stand on the
-drawn and extracted comparator core (layout/fujim_core.py, 168 x 93 um), every other block on
-its schematic. Worst over the locked corners tt, ss_cold, ss_hot and ff_hot unless a corner is
-named; rows marked pending stand on signoff/pending. The buffer, bus-switch and bias figures
-come from `signoff sim signoff/fujim.toml BENCH --corner C` runs of 2026-12-23 and 24, made
-when those blocks were redesigned, on the circuits as landed. The CI job's `signoff run`
-repeats every row on the landed commit; only a last line of SIGNOFF PASS is signed off, and
-nothing is yet.
+Figures from the CI job's `signoff run` of 2026-12-25 on commit 5163600 (FUJIM run record,
+section "CI job, 2026-12-25"), worst over the locked corners tt, ss_cold, ss_hot and ff_hot
+unless a corner is named. The top bench and the comparator benches simulate the drawn and
+extracted comparator core (layout/fujim_core.py, 168 x 93 um); every other block is on its
+schematic. Rows marked pending stand on signoff/pending. Only a last line of SIGNOFF PASS is
+signed off: signoff/fujim_core.toml ends PASS, signoff/fujim.toml ends OPEN on its pending rows.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -58,11 +53,14 @@ nothing is yet.
 | idd at tt | ≤ 1.5 mA | 1.197 mA | extracted core | met |
 | cmp_threshold, 12 mismatch samples | ≤ 10 mV | 4.71 mV (ff_hot) | extracted core | met |
 | cmp_decision, 1 mV beyond the trip | ≤ 10 ns | 5.38 ns (ss_cold) | extracted core | met |
-| buf_ugb / buf_pm / buf_follow | ≥ 20 MHz / ≥ 55° / ≤ 10 mV | 59.2 MHz / 58.7° / 1.05 mV | schematic | met |
+| core_decision (signoff/fujim_core.toml) | ≤ 10 ns | 5.38 ns (ss_cold) | extracted core | met |
+| buf_ugb / buf_pm | ≥ 20 MHz / ≥ 55° | 58.9 MHz (ss_hot) / 58.7° (ff_hot) | schematic | met |
+| buf_follow, 0.2 to 0.8 V at ss_cold | ≤ 10 mV | 1.04 mV | schematic | met |
 | bus_switch_r, 0.2 to 0.8 V | ≤ 100 Ω | 33.9 Ω (ss_hot) | schematic | met |
 | tri_ota_pm, both multiplexer states | ≥ 45° | 61.1° (ff_hot) | schematic | met |
 | tri_servo_pm, 45, 50 and 55 % tclk duty | ≥ 45° | 52.6° (ss_cold) | schematic | met |
-| bias_pm / bias_startup | ≥ 45° / ≤ 10 µs | 68.9° / 2.9 µs at ss_cold | schematic | met |
+| bias_pm | ≥ 45° | 57.4° (ff_hot) | schematic | met |
+| bias_startup | ≤ 10 µs | 3.12 µs (ss_hot) | schematic | met |
 | model_match, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | pending |
 
 At the five crossings of the specification's ranges every bench run there met its rows
@@ -88,8 +86,9 @@ PATH; `.ci/run` installs the rest):
 `make sim` shows the sequencer's progress as the simulation runs (about 10 minutes alone, 25 to
 30 beside other runs) and then prints the monitor's own result: the counts N1 and N2, VA and
 VX, Go or NoGo, and their errors against the bus's extremes; it exits 0 when the run worked.
-The run's record is under build/signoff/fujim.sim.top/. `make crossings` and `make mismatch`
-are the longer runs made outside CI (build/crossings.log, build/mismatch.log).
+The run's record is under build/signoff/fujim.sim.top/. `make test` takes about 80 minutes
+on the 8 cores of this machine (4659 s in the CI job of 2026-12-25). `make crossings` and
+`make mismatch` are the longer runs made outside CI (build/crossings.log, build/mismatch.log).
 
 `make budget` prints the error budget; `python3 -m fujim.estimator FILE` turns a count file
 (`n n1 n2 vrp vrn`) into VA and VX. `bash .ci/run` is the CI job: it installs what it uses,

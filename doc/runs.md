@@ -6,6 +6,44 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
+## CI job, 2026-12-25
+
+`.ci/run` on a clean clone of commit 5163600 (CI=true, an empty HOME), from 02:09 to 03:27
+UTC; `make test took 4659 s`, exit 0. pytest: 56 passed. The comparator core is the one
+build/gds/fujim_core.gds that the job drew, extracted by sign-off (Magic, capacitances only);
+the top, cmp_tdec and cmp_thr decks simulate it, every other block its schematic (sign-off's
+table labels these rows "met on the schematic", as the bias, the bus switch and the standard
+cells have no layout).
+
+`signoff run signoff/fujim.toml`: SIGNOFF OPEN, spec 16 of 22 items passed (3164 s), the six
+failed items being the rows on signoff/pending (model_match, logic_bench, logic_reset,
+flow_setup, flow_hold, flow_route: not built); faults PASS, 1 of 1 (1377 s). Figures from
+build/signoff/fujim/spec/values.csv:
+
+| row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| va_err_tt (%) | 1.44 | | | |
+| va_err (%) | 1.44 | 1.88 | 1.83 | 1.22 |
+| vx_err (mV) | 2.45 | 2.76 | 1.89 | 1.93 |
+| function | 1 | 1 | 1 | 1 |
+| idd (mA) | 1.197 | | | |
+| cmp_threshold, worst of 12 samples (mV) | 3.41 | 3.06 | 3.74 | 4.71 |
+| cmp_decision (ns) | 1.99 | 5.38 | 2.29 | 1.16 |
+| buf_ugb (MHz) | 86.0 | 90.3 | 58.9 | 80.7 |
+| buf_pm (deg) | 66.4 | 72.6 | 67.7 | 58.7 |
+| buf_follow (mV) | | 1.04 | | |
+| bus_switch_r (ohm) | 15.8 | 28.5 | 33.9 | 14.4 |
+| tri_ota_pm (deg) | 63.9 | 66.3 | 66.2 | 61.1 |
+| tri_servo_pm (deg) | 54.3 | 52.6 | 62.9 | 55.0 |
+| bias_pm (deg) | 62.4 | 68.9 | 66.1 | 57.4 |
+| bias_startup (us) | 1.93 | 2.92 | 3.12 | 1.47 |
+
+`signoff run signoff/fujim_core.toml`: SIGNOFF PASS; drc, lvs and pex passed, core_decision
+1.99 / 5.38 / 2.29 / 1.16 ns (tt / ss_cold / ss_hot / ff_hot) on the extracted core, the
+planted layout fault caught, fujim_core.area_um2 15693. Neither run compared the lock: the
+clone had no locked copy beside it. `signoff lock` in the checkout at 03:29: LOCK PASS, 0 of 2
+locked files missing or changed.
+
 ## Mismatch-hardened servo and sampling windows, 2026-12-24 (night)
 
 On the circuit of FUJIM design failures, 48 (the integral pair regular-Vt and large, the
