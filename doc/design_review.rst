@@ -6,7 +6,13 @@ after its first complete sign-off run. Each finding is listed below with its fai
 severity, what was done about it, and the test or run that covers it. R1 to R12 and the minor
 findings come from the review of the plan, C1 to C5 from the second review of the plan, and F1
 to F13 from the review of the first cut. Figures of the runs named here are in the FUJIM run
-record, and design failures met on the way are in FUJIM design failures.
+record, and design failures met on the way are in FUJIM design failures. The figures quoted for
+F1 to F6 and F8 come from its section "Mismatch-hardened servo and sampling windows,
+2026-12-24 (night)" (tri_loop on the schematic; the top bench and the mismatch samples on the
+extracted comparator core, every other block on its schematic), whose rows the CI job of
+2026-12-25 repeated to the printed digit (section "CI job, 2026-12-25"); F4's start-up times
+come from that CI job at the corners and from section "Crossings" at the crossings (bias
+benches on the schematic).
 
 .. list-table::
    :header-rows: 1

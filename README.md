@@ -69,10 +69,11 @@ At the five crossings of the specification's ranges every bench run there met it
 cmp_tdec and cmp_thr on the present comparators (run record, "Triangle loops and comparators
 at the crossings"), and the buffer, bus-switch and bias benches on the same circuits as
 landed (run record, "Crossings"). `make mismatch`, four fixed-seed samples of the whole
-circuit at tt and at ff_hot (same run record section): function 1 in every sample, VA error
-at most 2.95 % (tt sample 2, within va_err's 3 %; three of the four tt samples are above the
-2 % that va_err_tt sets for the nominal circuit, from the comparators' untrimmed offsets), VX
-error at most 3.96 mV, and the triangle's midpoint within 13 mV of vcm.
+circuit at tt and at ff_hot on the extracted comparator core (run record, "Mismatch-hardened
+servo and sampling windows"): function 1 in every sample, VA error at most 2.95 % (tt sample
+2, within va_err's 3 %; three of the four tt samples are above the 2 % that va_err_tt sets
+for the nominal circuit, from the comparators' untrimmed offsets), VX error at most 3.96 mV,
+and the triangle's midpoint within 13 mV of vcm.
 
 ## Set-up and use
 
