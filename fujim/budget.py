@@ -12,6 +12,10 @@ VA = N (VR+ - VR-) / (2 (N - N1 - N2)).  Its error against the bus extremes has 
   about its median); a single pole of time constant tau gives ln 2 x slope x tau = 0.69 slope tau.
 - the integrator's corner step Io/Gm, left after Rz, and the comparator, ladder and curvature terms.
 
+The rows judge the nominal circuit.  Mismatch adds a random window error beside them, which carries
+from corner to corner: each comparator's threshold (its preamplifier pair, the StrongARM pair over
+the preamplifier's gain, the load resistors) and the ladder's units.
+
 Run `python3 -m fujim.budget` to print the budget table.
 """
 import math
@@ -24,6 +28,17 @@ M_TRI = 27               # triangle clock = 27/256 of the sample clock
 F_CLK = 20e6
 VRP, VRN = 0.65, 0.35
 VA_NOM = 0.25
+
+# mismatch: A_VT (mV um) of the kit's devices, the pairs as drawn (W, L in um, one device), the
+# preamplifiers' gains at tt (cmp_tdec), the loads' share at the input; the ladder unit's sigma
+# and the window's rms are those that the design review of the closed corners (F15, F16) read
+# off the twelve tt mismatch samples of cmp_thr
+AVT_LVT, AVT_PFET = 10.9, 5.9
+PAIR_HI, PAIR_LO, PAIR_LATCH = (240.0, 0.5), (120.0, 0.25), (6.0, 0.5)
+GAIN_HI, GAIN_LO = 7.9, 7.7
+LOADS_MV = 0.2
+LADDER_UNIT_SIGMA_PCT = 0.9
+WINDOW_SIGMA_SEEN_MV = 2.3
 
 
 def run_length(va, vrp=VRP, vrn=VRN, n=N_SAMPLES):
@@ -91,6 +106,47 @@ def rounding_pct(ugb_hz, pm_deg, va=VA_NOM, f_tri=F_CLK * M_TRI / N_SAMPLES):
     return 100.0 * slope * follower_mad_s(ugb_hz, pm_deg) / va
 
 
+def pair_sigma_mv(avt_mv_um, w_um, l_um):
+    """Threshold sigma of a differential pair, both devices W x L, from Pelgrom's A_VT."""
+    if min(avt_mv_um, w_um, l_um) <= 0:
+        raise ValueError("need positive A_VT, W and L")
+    return avt_mv_um * math.sqrt(2.0 / (w_um * l_um))
+
+
+def threshold_sigma_mv(preamp_pair_mv, latch_pair_mv, gain, loads_mv):
+    """One comparator's threshold sigma at its input: the preamplifier's pair, the StrongARM's
+    pair divided by the preamplifier's gain, and the load resistors' share."""
+    if gain <= 0:
+        raise ValueError("need a positive preamplifier gain")
+    return math.sqrt(preamp_pair_mv ** 2 + (latch_pair_mv / gain) ** 2 + loads_mv ** 2)
+
+
+def ladder_window_sigma_pct(unit_sigma_pct, window_units=6, total_units=24):
+    """Sigma of the ladder's window (VR+ - VR-) in % of itself, for independent units.
+
+    W = vref S_w / S: each window unit moves W by (1/S_w - 1/S), each other unit by -1/S."""
+    if not 0 < window_units < total_units:
+        raise ValueError("need 0 < window_units < total_units")
+    inner = window_units * (1.0 / window_units - 1.0 / total_units) ** 2
+    outer = (total_units - window_units) * (1.0 / total_units) ** 2
+    return unit_sigma_pct * math.sqrt(inner + outer)
+
+
+def random_terms():
+    """The random window error a sigma, as (name, mV, % of VA) rows and their total."""
+    hi = threshold_sigma_mv(pair_sigma_mv(AVT_LVT, *PAIR_HI), pair_sigma_mv(AVT_PFET, *PAIR_LATCH),
+                            GAIN_HI, LOADS_MV)
+    lo = threshold_sigma_mv(pair_sigma_mv(AVT_PFET, *PAIR_LO), pair_sigma_mv(AVT_PFET, *PAIR_LATCH),
+                            GAIN_LO, LOADS_MV)
+    width_mv = 1000.0 * (VRP - VRN)
+    ladder_mv = width_mv * ladder_window_sigma_pct(LADDER_UNIT_SIGMA_PCT) / 100.0
+    rows = [("high comparator threshold", hi), ("low comparator threshold", lo),
+            ("ladder window (units %.1f %% each)" % LADDER_UNIT_SIGMA_PCT, ladder_mv)]
+    total = math.sqrt(sum(mv ** 2 for _, mv in rows))
+    # the window's error moves VA by its share of the window
+    return [(n, mv, 100.0 * mv / width_mv) for n, mv in rows], (total, 100.0 * total / width_mv)
+
+
 def va_budget():
     """Rows of the VA budget: (source, tt triangle, tt ramp, every corner), in % of VA."""
     q_tt = quant_band_pct()
@@ -120,7 +176,8 @@ BLOCK_FIGURES = [
      % rounding_pct(60e6, 55)),
     ("triangle", "corner step after Rz + buffer rounding <= 0.15 %% of VA tt (%.2f mV), <= 0.5 %% at corners"
      % (0.0015 * VA_NOM * 1e3)),
-    ("ladder", "taps within 0.08 % of the window; >= 10 pF on vrp, vrn"),
+    ("ladder", "taps within 0.08 % of the window; 2 pF on vrp and vrn, which recover from a "
+     "preamplifier's kick in 50-75 ns, inside the 237 ns half period"),
     ("servo", "midpoint residue <= 2 mV; ripple and curvature <= 0.1 % of VA"),
 ]
 
@@ -138,6 +195,14 @@ def main(argv=None):
     out.write("single-pole rounding: 0.69 slope tau; follower at 55 deg: "
               "%.2f %% at 20 MHz, %.2f %% at 40 MHz, %.2f %% at 80 MHz\n"
               % tuple(rounding_pct(u * 1e6, 55) for u in (20, 40, 80)))
+    terms, (total_mv, total_pct) = random_terms()
+    out.write("\nRandom window error, one sigma (beside the rows, which judge the nominal circuit)\n")
+    for name, mv, pct in terms:
+        out.write("%-56s %6.2f mV %6.2f %%\n" % (name, mv, pct))
+    out.write("%-56s %6.2f mV %6.2f %%\n" % ("total", total_mv, total_pct))
+    out.write("read off twelve tt samples: %.1f mV (%.2f %% of VA a sigma); an untrimmed monitor at two "
+              "sigma adds about %.1f %% to VA's error\n"
+              % (WINDOW_SIGMA_SEEN_MV, WINDOW_SIGMA_SEEN_MV / 3.0, 2 * WINDOW_SIGMA_SEEN_MV / 3.0))
     out.write("\nVX error budget (row 20 mV)\n")
     for name, mv in VX_BUDGET_MV:
         out.write("%-56s %8.1f mV\n" % (name, mv))

@@ -6,8 +6,7 @@ import sys
 import time
 import tomllib
 
-from fujim.rawfile import RawError, read_raw
-from fujim.top_post import PostError, figures, load_timeline
+import re
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -20,6 +19,31 @@ def corners():
 
 def run_folder(corner):
     return os.path.join(ROOT, "build", "signoff", "fujim.sim.top", "spec", "top", corner)
+
+
+def record(folder):
+    """The figures and notes that the top bench printed in its run folder (command.log)."""
+    path = os.path.join(folder, "command.log")
+    with open(path, errors="replace") as fh:
+        text = fh.read()
+    rows, notes = [], []
+    for line in text.splitlines():
+        m = re.match(r"^([a-z_]\w*) = (\S+)$", line)
+        if m:
+            try:
+                value = float(m.group(2))
+            except ValueError:
+                raise RecordError("%s: %s is not a number" % (path, line)) from None
+            rows.append((m.group(1), int(value) if value.is_integer() and "." not in m.group(2) else value))
+        elif line.startswith("topbench: "):
+            notes.append(line[len("topbench: "):])
+    if not any(name == "function_ok" for name, _ in rows):
+        raise RecordError("%s holds no function_ok" % path)
+    return rows, notes
+
+
+class RecordError(ValueError):
+    """The run folder holds no usable record of the top bench."""
 
 
 def progress_lines(log_path, seen):
@@ -38,8 +62,8 @@ def simulate(corner, jobs, poll=5.0):
     """Run the top bench through signoff and echo its progress; return signoff's exit status."""
     cmd = ["signoff", "sim", "signoff/fujim.toml", "top", "--corner", corner, "-j", str(jobs)]
     print("running: %s" % " ".join(cmd), flush=True)
-    log_path = os.path.join(run_folder(corner), "run.log")
-    for stale in (log_path, os.path.join(run_folder(corner), "top.raw")):
+    log_path = os.path.join(run_folder(corner), "top.log")
+    for stale in (log_path, os.path.join(run_folder(corner), "command.log")):
         if os.path.exists(stale):
             os.remove(stale)
     start = time.monotonic()
@@ -96,7 +120,12 @@ def report(rows, notes, corner, record):
     lines.append("  err stayed low: %s" % ("yes" if f.get("chk_no_err") else "no"))
     lines.append("  midpoint spread of the triangle over the count: %.1f mV" % f["mid_spread_mv"])
     if "va_err_pct" in f:
-        lines.append("  worst of both runs: VA error %.2f %%, VX error %.2f mV" % (f["va_err_pct"], f["vx_err_mv"]))
+        lines.append("  worst of both runs over a phase step: VA error %.2f %%, VX error %.2f mV"
+                     % (f["va_err_pct"], f["vx_err_mv"]))
+    if "va_diff_pct" in f:
+        lines.append("  the model's counts: N1 %d, N2 %d (self-test), N1 %d, N2 %d (ramp); its VA within "
+                     "%.2f %% of the transistors'" % (f["n1_model_self"], f["n2_model_self"],
+                                                     f["n1_model_ramp"], f["n2_model_ramp"], f["va_diff_pct"]))
     lines.append("  the monitor %s its job (function_ok = %d)" % ("did" if f["function_ok"] else "did not do", f["function_ok"]))
     lines += ["  note: %s" % n for n in notes]
     return "\n".join(lines)
@@ -108,21 +137,20 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt", choices=sorted(supply))
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--report-only", action="store_true", help="read the last record, don't simulate")
-    ap.add_argument("--record", help="folder holding top.raw (default: the corner's run folder)")
+    ap.add_argument("--record", help="the top bench's run folder (default: the corner's)")
     args = ap.parse_args(argv)
-    record = args.record or run_folder(args.corner)
+    record_folder = args.record or run_folder(args.corner)
     if not args.report_only:
         status = simulate(args.corner, args.jobs)
         if status not in (0, 1, 2):
             print("signoff sim failed with exit status %d; its output is in build/sim_%s.log" % (status, args.corner))
             return 1
     try:
-        raw = read_raw(os.path.join(record, "top.raw"))
-        rows, notes = figures(raw, supply[args.corner], load_timeline())
-    except (OSError, RawError, PostError) as exc:
+        rows, notes = record(record_folder)
+    except (OSError, RecordError) as exc:
         print("the run gave no usable record: %s (signoff's output: build/sim_%s.log)" % (exc, args.corner))
         return 1
-    print(report(rows, notes, args.corner, record))
+    print(report(rows, notes, args.corner, record_folder))
     return 0
 
 

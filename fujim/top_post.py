@@ -1,24 +1,26 @@
-"""Post-processing of the top bench: counts, truth, phase-swept errors and the function check.
+"""Post-processing of the top bench's record: counts, truth, the bounds of the errors, the function.
 
-Reads top.raw from $SIGNOFF_DIR and prints "name = value" figures (va_err_pct, vx_err_mv,
-function_ok, mid_spread_mv and the per-run details).  Truth is (max - min)/2 and (max + min)/2
-of v(atb) over the counting window.  The VA and VX errors are the worst over both runs and over
-a whole equivalent-time phase step, through each comparator's effective trip level: the tap
-plus the smallest offset that reproduces the sequencer's own count from the recorded bus.
+Truth is (max - min)/2 and (max + min)/2 of v(atb) over the counting window.  VA and VX are
+estimated from the counts through the window a user has (0.65 V and 0.35 V), so that the ladder's
+and the reference's errors are in them.  The VA and VX errors are bounds: the worst over both
+runs, over a whole equivalent-time step of sampling phase, and over each comparator's trip level
+as it is known (see trip_levels).
 """
-import math
 import os
-import sys
 
 import numpy as np
 
 from fujim.estimator import CountError, estimate
-from fujim.rawfile import RawError, read_raw
 
 N_SAMPLES = 256
 T_CLK = 50e-9
 M_SELFTEST = 27
 M_RAMP = 23
+VRP_NOM, VRN_NOM = 0.65, 0.35   # the window a user has
+PHASE_GRID_S = 0.01e-9          # phase step of the sweep (0.02 mV on the triangle)
+EDGE_V = 1e-7                   # keeps a trip range's ends inside it
+LAG_SLACK = 0.2e-9              # uncertainty of a comparator's lag from its block run
+TRIP_SLACK = 0.2e-3             # uncertainty of a trip level from its block run
 
 
 class PostError(RuntimeError):
@@ -75,23 +77,70 @@ def wave_counts(t, atb, ts, vrp, vrn, off_hi=0.0, off_lo=0.0):
     return int(np.count_nonzero(a > up)), int(np.count_nonzero(a < dn))
 
 
-def effective_offset(a, tap, count, above, span=0.02, step=5e-5):
-    """Smallest |offset| of a trip level tap + offset that gives count samples beyond it."""
-    offs = np.arange(-span, span + step / 2, step)
-    order = np.argsort(np.abs(offs), kind="stable")
-    best, best_miss = 0.0, None
-    for o in offs[order]:
-        c = np.count_nonzero(a > tap + o) if above else np.count_nonzero(a < tap + o)
-        miss = abs(int(c) - count)
-        if miss == 0:
-            return float(o), 0
-        if best_miss is None or miss < best_miss:
-            best, best_miss = float(o), miss
-    return best, best_miss
+def trip_interval(a, count, above):
+    """The trip levels that put exactly count of the sample values a beyond them, as (lowest, highest).
+
+    Above: a > thr holds for count samples while s[n - count - 1] <= thr < s[n - count] (s sorted);
+    below: a < thr while s[count - 1] < thr <= s[count].  A count of 0 or n leaves the trip
+    unbounded on one side, which no figure can rest on."""
+    s = np.sort(np.asarray(a, dtype=float))
+    n = len(s)
+    if not 0 < count < n:
+        raise PostError("a count of %d of %d samples does not bound the trip level" % (count, n))
+    if above:
+        return float(s[n - count - 1]) + EDGE_V, float(s[n - count]) - EDGE_V
+    return float(s[count - 1]) + EDGE_V, float(s[count]) - EDGE_V
+
+
+def trip_levels(t, atb, runs, comparator):
+    """Each comparator's trip levels for each run, and whether its block run pinned them.
+
+    A comparator decides on the bus as it was `lag` before its clock edge.  Its block run finds
+    its trip level at the triangle's slope by its own decisions (within 0.1 mV); where that level
+    lies within TRIP_SLACK of the range that each run's count allows (its lag taken within
+    LAG_SLACK), the trip is pinned to it within TRIP_SLACK.  Otherwise each run is bounded over
+    every trip level that its own count allows."""
+    found = {}
+    for name, key, above in (("hi", "n1", True), ("lo", "n2", False)):
+        thr, lag = comparator["thr_" + name], comparator["lag_" + name]
+        own, pinned = [], True
+        for r in runs:
+            ranges = [trip_interval(np.interp(r["ts"] - lag - shift, t, atb), r[key], above)
+                      for shift in (-LAG_SLACK, 0.0, LAG_SLACK)]
+            own.append(ranges[1])
+            lo, hi = min(x[0] for x in ranges), max(x[1] for x in ranges)
+            pinned = pinned and lo - TRIP_SLACK <= thr <= hi + TRIP_SLACK
+        levels = [(thr - TRIP_SLACK, thr + TRIP_SLACK)] * len(runs) if pinned else own
+        found[name] = dict(levels=levels, pinned=pinned, own=own)
+    return found
+
+
+def phase_bound(t, atb, ts, step, trips_hi, trips_lo, lag_hi, lag_lo, va_true, vx_true):
+    """Worst VA error (%) and VX error (mV) over one equivalent-time step of sampling phase and
+    every trip level in trips_hi and trips_lo, through the nominal window.
+
+    Both estimates are monotonic in each count, and each count in its trip level, so the ends
+    of each trip range give the extremes at every phase."""
+    worst_va = worst_vx = 0.0
+    for d in np.arange(0.0, step, PHASE_GRID_S):
+        a_hi = np.interp(ts + d - lag_hi, t, atb)
+        a_lo = np.interp(ts + d - lag_lo, t, atb)
+        for th in trips_hi:
+            c1 = int(np.count_nonzero(a_hi > th))
+            for tl in trips_lo:
+                c2 = int(np.count_nonzero(a_lo < tl))
+                try:
+                    va, vx = estimate(N_SAMPLES, c1, c2, VRP_NOM, VRN_NOM)
+                except CountError as exc:
+                    raise PostError("phase %.2f ns: %s" % (d * 1e9, exc)) from None
+                worst_va = max(worst_va, abs(100.0 * (va - va_true) / va_true))
+                worst_vx = max(worst_vx, abs(1000.0 * (vx - vx_true)))
+    return worst_va, worst_vx
 
 
 def run_figures(raw, t_done, m, vdd):
-    """Figures of one counting run that ended at t_done, for a waveform at m/256 of clk."""
+    """The counts, truth and own estimate of one counting run that ended at t_done, for a
+    waveform at m/256 of clk."""
     t = raw["time"]
     for key in ("v(atb)", "v(xafe.clk_cmp)", "v(xafe.xcore.vrp)", "v(xafe.xcore.vrn)"):
         if key not in raw:
@@ -101,33 +150,32 @@ def run_figures(raw, t_done, m, vdd):
     n1 = word_at(raw, "n1", t_done + 50e-9, vdd)
     n2 = word_at(raw, "n2", t_done + 50e-9, vdd)
     va_t, vx_t = truth(t, atb, ts[0], ts[-1])
-    tap_p = float(np.mean(np.interp(ts, t, vrp)))
-    tap_n = float(np.mean(np.interp(ts, t, vrn)))
-    out = dict(n1=n1, n2=n2, va_true=va_t, vx_true=vx_t, vrp=tap_p, vrn=tap_n)
-    out.update(t0=ts[0], t1=ts[-1])
+    out = dict(n1=n1, n2=n2, va_true=va_t, vx_true=vx_t, ts=ts, t0=ts[0], t1=ts[-1], step=T_CLK / m,
+               vrp=float(np.mean(np.interp(ts, t, vrp))), vrn=float(np.mean(np.interp(ts, t, vrn))))
     try:
-        va, vx = estimate(N_SAMPLES, n1, n2, tap_p, tap_n)
+        va, vx = estimate(N_SAMPLES, n1, n2, VRP_NOM, VRN_NOM)
     except CountError as exc:
         # a measured failure of the function: the counts are read, but give no VA or VX
         out["no_estimate"] = "counts %d, %d give no estimate: %s" % (n1, n2, exc)
         return out
     out.update(va=va, vx=vx, va_err=100.0 * (va - va_t) / va_t, vx_err=1000.0 * (vx - vx_t))
-    a = np.interp(ts, t, atb)
-    off_hi, miss_hi = effective_offset(a, np.interp(ts, t, vrp), n1, above=True)
-    off_lo, miss_lo = effective_offset(a, np.interp(ts, t, vrn), n2, above=False)
-    out.update(off_hi=off_hi, off_lo=off_lo, miss=miss_hi + miss_lo)
-    step = N_SAMPLES * T_CLK / m / N_SAMPLES          # equivalent-time step of this waveform
-    worst_va, worst_vx = abs(out["va_err"]), abs(out["vx_err"])
-    for d in np.linspace(0.0, step, 41)[:-1]:
-        c1, c2 = wave_counts(t, atb, ts + d, vrp, vrn, off_hi, off_lo)
-        try:
-            va_d, vx_d = estimate(N_SAMPLES, c1, c2, tap_p, tap_n)
-        except CountError as exc:
-            raise PostError("phase %.2f ns: %s" % (d * 1e9, exc)) from None
-        worst_va = max(worst_va, abs(100.0 * (va_d - va_t) / va_t))
-        worst_vx = max(worst_vx, abs(1000.0 * (vx_d - vx_t)))
-    out.update(va_err_worst=worst_va, vx_err_worst=worst_vx)
     return out
+
+
+def bound_runs(raw, runs, comparator):
+    """Adds each run's bound (phase and trip levels swept) and the bound over every trip level
+    that its count allows, and returns the trip levels found."""
+    t, atb = raw["time"], raw["v(atb)"]
+    lags = comparator["lag_hi"], comparator["lag_lo"]
+    trips = trip_levels(t, atb, runs, comparator)
+    for k, r in enumerate(runs):
+        r["trip_hi"], r["trip_lo"] = trips["hi"]["levels"][k], trips["lo"]["levels"][k]
+        r["va_err_worst"], r["vx_err_worst"] = phase_bound(
+            t, atb, r["ts"], r["step"], r["trip_hi"], r["trip_lo"], *lags, r["va_true"], r["vx_true"])
+        r["va_err_allowed"], _ = phase_bound(
+            t, atb, r["ts"], r["step"], trips["hi"]["own"][k], trips["lo"]["own"][k], *lags,
+            r["va_true"], r["vx_true"])
+    return trips
 
 
 def midpoint_spread(t, v, t0, t1, period):
@@ -194,8 +242,11 @@ def nogo_check(raw, t_narrow, t_step, nsteps, n1, n2, lim, vdd):
     return ok and fell
 
 
-def figures(raw, vdd, timeline):
-    """All figures of the top run, as a list of (name, value), and a list of notes."""
+def figures(raw, vdd, timeline, comparator):
+    """All figures of the top run, as a list of (name, value), and a list of notes.
+
+    comparator holds each comparator's trip level (thr_hi, thr_lo, V) and lag (lag_hi, lag_lo,
+    s) at the triangle's slope, from its block run."""
     t = raw["time"]
     if "v(done)" not in raw:
         raise PostError("record lacks v(done)")
@@ -224,15 +275,23 @@ def figures(raw, vdd, timeline):
     }
     checks["estimates"] = "no_estimate" not in r1 and "no_estimate" not in r2
     ok = all(checks.values())
-    out = []
+    out, notes = [], []
     if checks["estimates"]:         # VA and VX errors exist only where both runs give estimates
+        trips = bound_runs(raw, [r1, r2], comparator)
         out += [("va_err_pct", max(r1["va_err_worst"], r2["va_err_worst"])),
-                ("vx_err_mv", max(r1["vx_err_worst"], r2["vx_err_worst"]))]
+                ("vx_err_mv", max(r1["vx_err_worst"], r2["vx_err_worst"])),
+                ("va_err_allowed_pct", max(r1["va_err_allowed"], r2["va_err_allowed"]))]
+        for name in ("hi", "lo"):
+            out += [("trip_%s_pinned" % name, 1 if trips[name]["pinned"] else 0),
+                    ("thr_%s_block_v" % name, comparator["thr_" + name])]
+            if not trips[name]["pinned"]:
+                notes.append("the %s comparator's block-run trip lies outside what the runs' counts "
+                             "allow: each run is bounded over every trip level its count allows" % name)
     out += [("function_ok", 1 if ok else 0), ("mid_spread_mv", 1000.0 * spread),
-            ("tri_va_v", r1["va_true"]), ("tri_vx_v", r1["vx_true"])]
+            ("tri_va_v", r1["va_true"]), ("tri_vx_v", r1["vx_true"]),
+            ("vrp_v", r1["vrp"]), ("vrn_v", r1["vrn"])]
     if step is not None:
         out.append(("step_mv", 1000.0 * step))
-    notes = []
     for tag, r in (("self", r1), ("ramp", r2)):
         out += [("n1_%s" % tag, r["n1"]), ("n2_%s" % tag, r["n2"]),
                 ("va_true_%s_v" % tag, r["va_true"]), ("vx_true_%s_v" % tag, r["vx_true"])]
@@ -241,11 +300,15 @@ def figures(raw, vdd, timeline):
             notes.append("%s run: %s" % (tag, r["no_estimate"]))
             continue
         out += [("va_%s_v" % tag, r["va"]), ("vx_%s_v" % tag, r["vx"]),
-                ("va_err_%s_pct" % tag, r["va_err"]), ("vx_err_%s_mv" % tag, r["vx_err"]),
-                ("va_err_%s_phase_pct" % tag, r["va_err_worst"]),
-                ("vx_err_%s_phase_mv" % tag, r["vx_err_worst"]),
-                ("off_hi_%s_mv" % tag, 1000.0 * r["off_hi"]), ("off_lo_%s_mv" % tag, 1000.0 * r["off_lo"]),
-                ("count_miss_%s" % tag, r["miss"])]
+                ("va_err_%s_pct" % tag, r["va_err"]), ("vx_err_%s_mv" % tag, r["vx_err"])]
+        if "va_err_worst" in r:
+            out += [("va_err_%s_phase_pct" % tag, r["va_err_worst"]),
+                    ("vx_err_%s_phase_mv" % tag, r["vx_err_worst"])]
+            for name, tap in (("hi", r["vrp"]), ("lo", r["vrn"])):
+                lo, hi = r["trip_%s" % name]
+                out += [("trip_%s_%s_v" % (name, tag), 0.5 * (lo + hi)),
+                        ("trip_%s_%s_span_mv" % (name, tag), 1000.0 * (hi - lo)),
+                        ("off_%s_%s_mv" % (name, tag), 1000.0 * (0.5 * (lo + hi) - tap))]
     out += [("chk_%s" % k, 1 if v else 0) for k, v in checks.items()]
     return out, notes
 
@@ -259,30 +322,3 @@ def load_timeline():
     spec.loader.exec_module(g)
     return dict(t_start1=g.T_START1 * 1e-6, t_narrow=g.T_NARROW * 1e-6, t_step=g.STEP_US * 1e-6,
                 nsteps=len(g.NARROW_N1_MAX), limits_ramp=g.LIMITS_RAMP)
-
-
-def main(argv=None):
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not run_dir or not vdd:
-        sys.stderr.write("top_post: SIGNOFF_DIR and SIGNOFF_VDD must be set\n")
-        return 2
-    try:
-        raw = read_raw(os.path.join(run_dir, "top.raw"))
-        rows, notes = figures(raw, float(vdd), load_timeline())
-    except (OSError, RawError, PostError) as exc:
-        sys.stderr.write("top_post: %s\n" % exc)
-        print("function_ok = 0")
-        return 1
-    for note in notes:
-        sys.stderr.write("top_post: %s\n" % note)
-    for name, value in rows:
-        if isinstance(value, float):
-            print("%s = %.6g" % (name, value))
-        else:
-            print("%s = %d" % (name, value))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -17,15 +17,17 @@ def tri(t, va=0.25, vx=0.5, m=27, step=0.0):
     return v + step * np.where(p < 0.5, 1.0, -1.0)
 
 
-def saw(t, lo=0.23, hi=0.69, m=23, fly=40e-9):
+def saw(t, lo=0.23, hi=0.69, m=23, fly=40e-9, dip=0.0):
+    """dip: an undershoot of that depth in the first 5 ns after each flyback."""
     per = 256 * T / m
     tt = t % per
     rise = per - fly
-    return np.where(tt < rise, lo + (hi - lo) * tt / rise, hi - (hi - lo) * (tt - rise) / fly)
+    v = np.where(tt < rise, lo + (hi - lo) * tt / rise, hi - (hi - lo) * (tt - rise) / fly)
+    return v - dip * (tt < 5e-9)
 
 
 def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False, vx_self=0.5,
-          drift=0.0, off_hi=0.0, off_lo=0.0, err_rises=False, narrow=None, ramp_hi=0.69):
+          drift=0.0, off_hi=0.0, off_lo=0.0, err_rises=False, narrow=None, ramp_hi=0.69, tap_hi=0.65, dip=0.0):
     s1 = 120           # first counted edge index of each run
     s2 = s1 + 256 + 40
     n_cyc = s2 + 256 + 10 + 60
@@ -33,16 +35,16 @@ def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False, v
     rises = np.arange(n_cyc) * T + 1e-9
     clk = np.where(((t - 1e-9) % T) < T / 2, VDD, 0.0)
     t_switch = (s1 + 256 + 20) * T
-    atb = np.where(t < t_switch, tri(t, vx=vx_self, step=step) + drift * t, saw(t, hi=ramp_hi))
+    atb = np.where(t < t_switch, tri(t, vx=vx_self, step=step) + drift * t, saw(t, hi=ramp_hi, dip=dip))
     rec = {"time": t, "v(atb)": atb, "v(xafe.clk_cmp)": clk,
-           "v(xafe.xcore.vrp)": np.full_like(t, 0.65), "v(xafe.xcore.vrn)": np.full_like(t, 0.35)}
+           "v(xafe.xcore.vrp)": np.full_like(t, tap_hi), "v(xafe.xcore.vrn)": np.full_like(t, 0.35)}
     lim_self = dict(n1_min=35, n1_max=70, n2_min=35, n2_max=70)
     lim_ramp = dict(n1_min=8, n1_max=40, n2_min=50, n2_max=90)
     dones, counts = [], []
     for s in (s1, s2):
         ts = rises[s:s + 256]
         a = np.interp(ts, t, atb)
-        counts.append((int(np.count_nonzero(a > 0.65 + off_hi)), int(np.count_nonzero(a < 0.35 + off_lo))))
+        counts.append((int(np.count_nonzero(a > tap_hi + off_hi)), int(np.count_nonzero(a < 0.35 + off_lo))))
         dones.append(ts[-1] + T / 2 + 1e-9)
     t_narrow, t_step = dones[1] + 0.3e-6, 0.2e-6
     steps = [36, 30, 26, 24, 23, 22, 21, 20, 19, 18, 16, 12] if narrow is None else narrow
@@ -78,3 +80,8 @@ def build(step=0.0, swap_counts=False, drop_second_done=False, go_stuck=False, v
     timeline = dict(t_start1=(s1 - 90) * T, t_narrow=t_narrow, t_step=t_step, nsteps=len(steps),
                     limits_ramp=lim_ramp)
     return rec, timeline, counts
+
+
+def comparator(off_hi=0.0, off_lo=0.0, tap_hi=0.65, **_ignored):
+    """The block-run parameters of the ideal comparators that build() uses."""
+    return dict(thr_hi=tap_hi + off_hi, thr_lo=0.35 + off_lo, lag_hi=0.0, lag_lo=0.0)

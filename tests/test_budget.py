@@ -68,3 +68,40 @@ def test_bad_inputs_fail():
         budget.run_length(0.25, vrp=0.35, vrn=0.65)
     with pytest.raises(ValueError):
         budget.follower_mad_s(20e6, 95)
+
+
+def test_pair_sigma_known_answers():
+    assert budget.pair_sigma_mv(10.9, 240, 0.5) == pytest.approx(1.407, abs=0.002)
+    assert budget.pair_sigma_mv(5.9, 6, 0.5) == pytest.approx(4.817, abs=0.002)
+    # four times the area halves the sigma
+    assert budget.pair_sigma_mv(5.9, 24, 0.5) == pytest.approx(budget.pair_sigma_mv(5.9, 6, 0.5) / 2)
+
+
+def test_threshold_sigma_divides_the_latch_by_the_gain():
+    assert budget.threshold_sigma_mv(1.2, 4.8, 8.0, 0.0) == pytest.approx(math.hypot(1.2, 0.6))
+    assert budget.threshold_sigma_mv(1.2, 4.8, 4.0, 0.0) == pytest.approx(math.hypot(1.2, 1.2))
+
+
+def test_ladder_window_sigma_by_brute_force():
+    # 6 of 24 units in the window, 0.9 % each: 0.9 sqrt(1/8) = 0.318 %
+    assert budget.ladder_window_sigma_pct(0.9) == pytest.approx(0.3182, abs=1e-4)
+    rng = np.random.default_rng(7)
+    units = 1 + 0.009 * rng.standard_normal((200000, 24))
+    width = units[:, 7:13].sum(axis=1) / units.sum(axis=1)
+    assert 100 * np.std(width) / np.mean(width) == pytest.approx(0.318, rel=0.02)
+
+
+def test_random_terms_total_and_share_of_va():
+    terms, (total_mv, total_pct) = budget.random_terms()
+    assert total_mv == pytest.approx(math.sqrt(sum(mv ** 2 for _, mv, _ in terms)))
+    assert total_pct == pytest.approx(total_mv / 3.0)           # 300 mV window
+    assert 2.0 < total_mv < 3.0                                  # the 2.3 mV seen over mismatch
+
+
+def test_random_term_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        budget.pair_sigma_mv(5.9, 0.0, 0.5)
+    with pytest.raises(ValueError):
+        budget.threshold_sigma_mv(1.0, 4.0, 0.0, 0.1)
+    with pytest.raises(ValueError):
+        budget.ladder_window_sigma_pct(0.9, window_units=24, total_units=24)

@@ -3,16 +3,15 @@ import os
 import subprocess
 import sys
 
-from fujim import sim, top_post
-from fujim.rawfile import write_raw
-from tests.synth_top import VDD, build
+from fujim import sim, top_post, topbench
+from tests.synth_top import VDD, build, comparator
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def report_of(**kwargs):
     rec, tl, counts = build(**kwargs)
-    rows, notes = top_post.figures(rec, VDD, tl)
+    rows, notes = top_post.figures(rec, VDD, tl, comparator(**kwargs))
     return sim.report(rows, notes, "tt", "synthetic"), counts
 
 
@@ -45,8 +44,10 @@ def cli(folder):
 
 
 def test_command_line_reads_a_record(tmp_path):
-    rec, _, counts = build()
-    write_raw(str(tmp_path / "top.raw"), rec)
+    rec, tl, counts = build()
+    rows, notes = top_post.figures(rec, VDD, tl, comparator())
+    log = topbench.formatted(rows) + ["topbench: %s" % n for n in notes]
+    (tmp_path / "command.log").write_text("\n".join(log) + "\n")
     r = cli(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     assert row(r.stdout, "N1, samples above VR+")[-2] == str(counts[0][0])
@@ -55,6 +56,9 @@ def test_command_line_reads_a_record(tmp_path):
 def test_missing_or_garbled_record_fails(tmp_path):
     r = cli(tmp_path)
     assert r.returncode == 1 and "no usable record" in r.stdout
-    (tmp_path / "top.raw").write_bytes(b"Title: top\nNo. Points: x\n")
+    (tmp_path / "command.log").write_text("va_err_pct = 1.2\nn1_self = 5x\nfunction_ok = 1\n")
+    r = cli(tmp_path)
+    assert r.returncode == 1 and "no usable record" in r.stdout
+    (tmp_path / "command.log").write_text("va_err_pct = 1.2\n")
     r = cli(tmp_path)
     assert r.returncode == 1 and "no usable record" in r.stdout
