@@ -70,3 +70,10 @@ mismatch: rtl layout
 
 clean:
 	rm -rf build
+
+# outside CI: the model's 4096-sample record at tt, VX swept (the model_sweep bench); its VA and
+# VX errors against VX go to build/model_sweep.csv
+.PHONY: model-sweep
+model-sweep: rtl layout
+	signoff sim signoff/fujim.toml model_sweep --corner tt -j 1 --out build/model_sweep
+	cp build/model_sweep/spec/model_sweep/tt/model_sweep.csv build/model_sweep.csv
