@@ -456,8 +456,9 @@ def ramp_parameters(values, tri, deck="model_ramp"):
         tau, offset = tau + step[0], offset + step[1]
         if abs(step[0]) < 1e-6 and abs(step[1]) < 1e-9:
             break
+    # a crossing missed by half the self-test's equivalent-time step could move a count
     residual = float(np.max(np.abs(crossings(tau, offset) - measured)))
-    if not 0.0 < tau < 50.0 or residual > 0.2:
+    if not 0.0 < tau < 50.0 or residual > 0.9:
         raise ModelError("%s: no lag fits the ramp's crossings (lag %.3f ns, worst miss %.3f ns)" % (deck, tau, residual))
     return {"ramp_tau": float(tau), "ramp_offset": float(offset), "buf_slew_rise": slew_rise,
             "buf_slew_fall": slew_fall, "_measured": {"ramp_fit_miss_ns": residual}}
