@@ -264,3 +264,42 @@ def test_deck_runner_fails_without_its_netlist(tmp_path):
     header, _, decks = tiny(tmp_path, "model_divider")
     with pytest.raises(ModelError, match="no file"):
         model.run_decks(header, str(tmp_path / "missing.spice"), str(tmp_path), decks=decks)
+
+
+# ---- measure(), on the figures of the decks' own run at tt
+
+def tt_figures():
+    out = {}
+    for name in ("model_tri", "model_ramp", "cmp_thr"):
+        with open(os.path.join(ROOT, "tests", "cases", "model_tt_%s.txt" % name)) as fh:
+            out[name] = model.parse_values(fh.read())
+    return out
+
+
+def test_measure_on_the_tt_figures(tmp_path, monkeypatch):
+    figures = tt_figures()
+    # cmp_thr as it stood printed no decision delays: these stand in for it
+    figures["cmp_thr"].update(tdec_hi_ns=1.93, tdec_lo_ns=1.92)
+    monkeypatch.setattr(model, "run_decks", lambda *args, **kw: (figures, {"model_tri": 1.0}))
+    p = model.measure("h", "n", str(tmp_path))
+    with open(tmp_path / "model_params.json") as fh:
+        import json
+        assert json.load(fh) == p
+    # the triangle's lines at tt: VA 0.2425 V over its 474 ns period, midpoint near vcm
+    period = 474.0741
+    up = 237.037 + p["tri_delay_fall"] - p["tri_delay_rise"]
+    va = 0.5 * p["tri_slope_sum"] * up * (period - up) / period
+    assert va == pytest.approx(0.2425, abs=0.001)
+    assert 0.49 < p["tri_mid"] < 0.52
+    assert 1.0 < p["buf_tau"] < 3.0 and 0.0 < p["mux_tau"] < 1.0
+    assert 0.0 < p["ramp_tau"] < 3.0
+    assert 0.02 < p["buf_slew_rise"] < p["buf_slew_fall"] < 0.2
+    assert p["cmp_hi_offset"] == pytest.approx(0.64963 - 0.649462, abs=1e-9)
+
+
+def test_measure_without_decision_delays_fails(tmp_path, monkeypatch):
+    figures = tt_figures()
+    monkeypatch.setattr(model, "run_decks", lambda *args, **kw: (figures, {}))
+    with pytest.raises(ModelError, match="tdec_hi_ns"):
+        model.measure("h", "n", str(tmp_path))
+    assert not (tmp_path / "model_params.json").exists()

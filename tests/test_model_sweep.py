@@ -63,3 +63,28 @@ def test_sweep_without_its_environment_exits_non_zero(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert model_sweep.main([]) == 2
+
+
+def test_main_prints_the_worst_of_a_known_sweep(tmp_path, monkeypatch, capsys):
+    import numpy as np
+    from tests.synth_top import tri
+
+    params = dict(IDEAL, tri_slope_sum=0.5 * 4.0 / (4096 * 50.0 / 433))      # VA 0.25 V at 433/4096
+
+    def ideal_run(binary, p, mid):
+        t = 50e-9 * np.arange(4096) + 1.7e-9
+        v = tri(t, va=0.25, vx=mid + p["buf_offset"], m=433 / 16)
+        return int(np.count_nonzero(v > 0.65)), int(np.count_nonzero(v < 0.35)), mid + 0.25, mid - 0.25
+
+    monkeypatch.setattr(model_sweep, "measure", lambda h, n, w: params)
+    monkeypatch.setattr(model_sweep, "build", lambda w: "sweep")
+    monkeypatch.setattr(model_sweep, "run_point", ideal_run)
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    assert model_sweep.main([]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    # 4096 samples of a straight-sided triangle: quantization alone, under 0.1 % and 0.2 mV
+    assert 0.0 < float(out["va_err_pct"]) < 0.1
+    assert float(out["vx_err_mv"]) < 0.2
+    assert int(out["sweep_points"]) > 150
+    assert (tmp_path / "model_sweep.csv").read_text().startswith("vx_lines_v,crossed,n1,n2")
