@@ -41,16 +41,16 @@ PARAMETERS = ("tri_slope_sum", "tri_delay_rise", "tri_delay_fall", "tri_mid", "t
               "ramp_tau", "ramp_offset", "buf_slew_rise", "buf_slew_fall", "vrp_tap", "vrn_tap",
               "cmp_hi_offset", "cmp_lo_offset", "cmp_hi_lag", "cmp_lo_lag", "cmp_hi_tdec",
               "cmp_lo_tdec")
-# The switching glitch at each reversal of the triangle lasts about 6 ns at the OTA's output; the
-# model's corner jump dies away with this time constant, so that it has the same area.
+# The switching glitch at each reversal of the triangle lasted about 6 ns at the OTA's output at
+# tt; the model's corner jump dies away with this time constant, so that it has about its area.
 JUMP_TAU_NS = 4.0
 TRI_PERIODS = 3
 RAMP_PERIODS = 2
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|"
                    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-                   r"^Too (few|many) parameters for subcircuit|failed!|no such vector", re.M)
+                   r"^Too (few|many) parameters for subcircuit|failed!|no such vector|"
+                   r"^Warning from checkvalid|IC on non-existent node", re.M)
 
 
 class ModelError(RuntimeError):
@@ -169,8 +169,6 @@ def parse_values(log):
 
 def check_log(name, log, returncode):
     errors = [m.group(0).strip() for m in ERROR.finditer(log)]
-    if not errors:
-        errors = [line.strip() for line in log.split("\n") if re.search(r"(?i)\bmeas\w*\b.*\bfailed\b", line)]
     if errors:
         raise ModelError("%s: ngspice: %s" % (name, "; ".join(errors[:3])))
     if returncode != 0:
