@@ -14,7 +14,7 @@ LEAF_CELLS = ("fujim_bias", "fujim_tgate", "fujim_core")
 DECKS = (("model_tri", "benches/model_tri.sp"), ("cmp_thr", "benches/cmp_thr.sp"),
          ("model_ramp", "benches/model_ramp.sp"))
 DECK_MINUTES = 40
-PARALLEL = 2
+PARALLEL = 1
 MODEL_SOURCES = ("model/fujim_model_pkg.sv", "model/fujim_model_tri.sv", "model/fujim_model_ramp.sv",
                  "model/fujim_model_mux.sv", "model/fujim_model_buf.sv", "model/fujim_model_ladder.sv",
                  "model/fujim_model_cmp.sv", "model/fujim_model_afe.sv", "model/fujim_model.sv",
@@ -152,7 +152,7 @@ def prepare_deck(text, header, netlist, root=ROOT):
         m = re.match(r"(?i)(\s*source\s+)(benches/\S+)\s*$", line)
         if m:
             line = "%s%s" % (m.group(1), os.path.join(root, m.group(2)))
-        out.append(line)
+        out.append(line.replace("$ROOT", root))
     return "\n".join(out)
 
 

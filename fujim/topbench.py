@@ -7,80 +7,35 @@ and va_diff_pct: the VA that the model reports from its own 256 counts against t
 transistors report from theirs, both through the nominal window, worst of the two runs.
 """
 import os
-import re
 import subprocess
 import sys
 import threading
 
-from fujim import top_post
+from fujim import model, top_post
 from fujim.estimator import CountError, estimate
 from fujim.rawfile import RawError, read_raw
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOP_DECK = os.path.join(ROOT, "benches", "top.sp")
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
-                         r"timestep too small|no such command|unable to open", re.I | re.M)
+TOP_DECK = os.path.join(model.ROOT, "benches", "top.sp")
 
 
 class BenchError(RuntimeError):
     """A simulation of the bench failed or printed no usable figure."""
 
 
-def subcircuits(netlist_text):
-    return {m.lower() for m in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text)}
-
-
-def command_deck(deck_text, header, netlist):
-    """A deck for ngspice with the corner's header and the sign-off netlist included after its
-    title line, its own includes made absolute, and those of cells the netlist holds dropped."""
-    with open(netlist) as fh:
-        held = subcircuits(fh.read())
-    lines = deck_text.splitlines()
-    out = [lines[0], ".include %s" % header, ".include %s" % netlist]
-    for line in lines[1:]:
-        m = re.match(r"(?i)^\s*\.include\s+\"?([^\"\s]+)\"?", line)
-        if m:
-            path = m.group(1)
-            if os.path.splitext(os.path.basename(path))[0].lower() in held:
-                continue
-            if not os.path.isabs(path):
-                line = ".include %s" % os.path.join(ROOT, path)
-        out.append(line.replace("$ROOT", ROOT))
-    return "\n".join(out) + "\n"
-
-
-def run_deck(deck_text, folder, name):
-    """Run one deck in folder with ngspice; return its log text.  Any error raises BenchError."""
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
+def run_top(header, netlist, folder):
+    """The whole circuit at the corner: returns its log's figures; top.raw is left in folder."""
+    with open(TOP_DECK) as fh:
+        text = model.prepare_deck(fh.read(), header, netlist)
+    deck = os.path.join(folder, "top.sp")
     with open(deck, "w") as fh:
-        fh.write(deck_text)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as fh:
+        fh.write(text + "\n")
+    with open(os.path.join(folder, "top.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=model.spice_environment(folder),
+                              stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "top.log"), errors="replace") as fh:
         text = fh.read()
-    errors = SPICE_ERROR.findall(text)
-    if done.returncode != 0 or errors:
-        raise BenchError("ngspice on %s: exit %d, %s" % (deck, done.returncode, errors[:2] or "no error line"))
-    return text
-
-
-def printed(text, names):
-    """The last value printed under each name ("name = number"); a missing or garbled one raises."""
-    found = {}
-    for line in text.splitlines():
-        m = VALUE.match(line)
-        if m and m.group(1) in names:
-            try:
-                found[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise BenchError("%s = %r is not a number" % (m.group(1), m.group(2))) from None
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise BenchError("the log lacks %s" % ", ".join(missing))
-    return found
+    model.check_log("top", text, done.returncode)
+    return model.parse_values(text)
 
 
 def va_diff(transistor, model):
@@ -107,10 +62,11 @@ def model_rows(figures, sim):
 
 
 def comparator_of(params):
-    """The comparators' trip levels (V) and lags (s) that the post-processing needs."""
+    """The comparators' trip levels (V) and lags (s) at the triangle's slope, from the block run."""
     try:
-        return dict(thr_hi=params["thr_hi_v"], thr_lo=params["thr_lo_v"],
-                    lag_hi=params["lag_hi_ns"] * 1e-9, lag_lo=params["lag_lo_ns"] * 1e-9)
+        return dict(thr_hi=params["vrp_tap"] + params["cmp_hi_offset"],
+                    thr_lo=params["vrn_tap"] + params["cmp_lo_offset"],
+                    lag_hi=params["cmp_hi_lag"] * 1e-9, lag_lo=params["cmp_lo_lag"] * 1e-9)
     except KeyError as exc:
         raise BenchError("the block runs gave no %s" % exc) from None
 
@@ -130,8 +86,6 @@ def main():
     except (KeyError, ValueError) as exc:
         sys.stderr.write("topbench: sign-off's environment is incomplete: %s\n" % exc)
         return 2
-    from fujim import model
-
     blocks = {}
 
     def measure():
@@ -143,11 +97,9 @@ def main():
     worker = threading.Thread(target=measure)
     worker.start()
     try:
-        with open(TOP_DECK) as fh:
-            log = run_deck(command_deck(fh.read(), header, netlist), folder, "top")
-        idd = printed(log, ["idd_ma"])["idd_ma"]
+        idd = model.need(run_top(header, netlist, folder), "idd_ma", "top")
         raw = read_raw(os.path.join(folder, "top.raw"))
-    except (OSError, RawError, BenchError) as exc:
+    except (OSError, RawError, model.ModelError) as exc:
         worker.join()
         sys.stderr.write("topbench: the whole circuit: %s\n" % exc)
         return 1
@@ -161,7 +113,7 @@ def main():
         sim = model.simulate(params, os.path.join(folder, "model"))
         if dict(rows)["chk_estimates"]:     # a run without an estimate fails function, not this
             rows += model_rows(dict(rows), sim)
-    except (OSError, BenchError, top_post.PostError) as exc:
+    except (OSError, BenchError, model.ModelError, top_post.PostError) as exc:
         sys.stderr.write("topbench: %s\n" % exc)
         return 1
     rows.append(("idd_ma", idd))

@@ -11,26 +11,15 @@ from fujim.estimator import estimate
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def test_command_deck_includes_header_and_netlist_and_drops_held_cells(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt fujim_bias vdd vss\n.ends\n.subckt fujim_core a b\n.ends\n")
-    deck = ("title line\n.include ip/fujim_bias.spice\n.include ip/fujim_tri.spice\n"
-            ".include /abs/x.spice\n.model seq d_cosim sim_args=[\"$ROOT/build/rtl/fujim_seq.vvp\"]\n.end\n")
-    out = topbench.command_deck(deck, "/h/header.spice", str(netlist)).splitlines()
-    assert out[:3] == ["title line", ".include /h/header.spice", ".include %s" % netlist]
-    assert not any("fujim_bias.spice" in line for line in out)
-    assert ".include %s" % os.path.join(ROOT, "ip", "fujim_tri.spice") in out
-    assert ".include /abs/x.spice" in out
-    assert any(os.path.join(ROOT, "build", "rtl", "fujim_seq.vvp") in line for line in out)
-
-
-def test_printed_takes_the_last_value_and_fails_on_missing_or_garbled():
-    text = "idd_ma = 1.5\nfoo bar\nidd_ma = 1.25\nva = 0.25\n"
-    assert topbench.printed(text, ["idd_ma", "va"]) == {"idd_ma": 1.25, "va": 0.25}
+def test_comparator_of_the_block_run_known_answer_and_missing():
+    params = {"vrp_tap": 0.6495, "vrn_tap": 0.3497, "cmp_hi_offset": 0.0002, "cmp_lo_offset": -0.0003,
+              "cmp_hi_lag": 3.3, "cmp_lo_lag": 3.1}
+    c = topbench.comparator_of(params)
+    assert c["thr_hi"] == pytest.approx(0.6497) and c["thr_lo"] == pytest.approx(0.3494)
+    assert c["lag_hi"] == pytest.approx(3.3e-9) and c["lag_lo"] == pytest.approx(3.1e-9)
+    del params["cmp_lo_lag"]
     with pytest.raises(topbench.BenchError):
-        topbench.printed(text, ["idd_ma", "vx"])
-    with pytest.raises(topbench.BenchError):
-        topbench.printed("idd_ma = 1.2.3\n", ["idd_ma"])
+        topbench.comparator_of(params)
 
 
 def test_va_diff_known_answer():
@@ -61,12 +50,6 @@ def test_model_rows_take_the_worse_run_in_either_order(model, worse):
 def test_model_rows_without_a_run_fail():
     with pytest.raises(topbench.BenchError):
         topbench.model_rows({"n1_self": 51, "n2_self": 48}, {"self": {"n1": 51, "n2": 48}})
-
-
-def test_run_deck_fails_on_an_ngspice_error(tmp_path):
-    with pytest.raises(topbench.BenchError):
-        topbench.run_deck("broken deck\nR1 a 0 1k\n.control\ntran 1n 10n\nfoo_no_command\n.endc\n.end\n",
-                          str(tmp_path), "broken")
 
 
 def test_main_without_the_sign_off_environment_fails(tmp_path):
