@@ -141,12 +141,12 @@ class Row:
         self.__dict__.update(fields)
 
 
-def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), bottom=(), tie=None):
+def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), bottom=(), dummies=None):
     """Fingers of width w and length l from (x0, y0), gates vertical, with a contact column on every strip.
 
-    gates names each finger's net and strips each source or drain (one more); a gate named "dummy" is tied to its
-    outer strip, whose net must equal its inner one. Gates of the nets in top or bottom get a contact head there,
-    joined by a local interconnect bar for each net.
+    gates names each finger's net and strips each source or drain (one more). Gates of the nets in top or bottom get
+    a contact head there, joined by a local interconnect bar for each net. dummies names a side: dummy poly then
+    lies on the field at each end of the diffusion, with its head on that side for the caller to tie to a rail.
     """
     assert len(strips) == len(gates) + 1
     pitch = pitch or l + SD
@@ -158,20 +158,11 @@ def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), botto
     if kind == "plvt":
         canvas.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
-    # dummy ties go to the side where the neighbouring gate has no head
-    sides = {"top": set(top), "bottom": set(bottom)}
-    dummies = [j for j, net in enumerate(gates) if net == "dummy"]
-    if dummies:
-        active = [net for net in gates if net != "dummy"]
-        tie = tie or ("bottom" if active[0] in sides["top"] else "top")
-    heads = {"top": [], "bottom": []}
-    for j, net in enumerate(gates):
-        for side in heads:
-            if net in sides[side] or (net == "dummy" and side == tie):
-                heads[side].append(j)
-
     # gates and their heads
+    sides = {"top": set(top), "bottom": set(bottom)}
+    heads = {side: [j for j, net in enumerate(gates) if net in nets] for side, nets in sides.items()}
     levels = {"top": y1 + 0.25, "bottom": y0 - 0.42}
+    half = max(l / 2, CONTACT / 2 + 0.05)
     for j, x in enumerate(xg):
         low = y0 - (HEAD if j in heads["bottom"] else ENDCAP)
         high = y1 + (HEAD if j in heads["top"] else ENDCAP)
@@ -179,14 +170,26 @@ def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), botto
         for side, level in levels.items():
             if j not in heads[side]:
                 continue
-            half = max(l / 2, CONTACT / 2 + 0.05)
             canvas.rect("poly", x - half, level - 0.08, x + half, level + CONTACT + 0.08)
             canvas.rect("licon", x - CONTACT / 2, level, x + CONTACT / 2, level + CONTACT)
 
+    # dummy poly at the least spacing from the diffusion, so that the outer gates see a neighbour as the inner ones do
+    ends = []
+    if dummies:
+        level = levels[dummies]
+        for x in (x0 - 0.075 - l / 2, x1 + 0.075 + l / 2):
+            low = y0 - (HEAD if dummies == "bottom" else ENDCAP)
+            high = y1 + (HEAD if dummies == "top" else ENDCAP)
+            canvas.rect("poly", x - l / 2, low, x + l / 2, high)
+            canvas.rect("poly", x - half, level - 0.08, x + half, level + CONTACT + 0.08)
+            canvas.rect("licon", x - CONTACT / 2, level, x + CONTACT / 2, level + CONTACT)
+            ends.append((x, level + CONTACT / 2))
+    reach = 0.075 + l if dummies else 0.0
+
     # one nitride cut along each side's heads
     for side, level in levels.items():
-        if heads[side]:
-            places = [xg[j] for j in heads[side]]
+        places = [xg[j] for j in heads[side]] + [x for x, _ in ends if side == dummies]
+        if places:
             canvas.rect("npc", min(places) - 0.185, level - 0.1, max(places) + 0.185, level + CONTACT + 0.1)
 
     # one bar for each net's heads on a side
@@ -198,8 +201,6 @@ def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), botto
         spans = []
         for net, places in nets.items():
             left, right = min(places) - 0.165, max(places) + 0.165
-            if net == "dummy":
-                continue
             canvas.rect("li", left, level - 0.03, right, level + CONTACT + 0.03)
             bars[(side, net)] = (left, level - 0.03, right, level + CONTACT + 0.03)
             spans.append((left, right))
@@ -220,20 +221,8 @@ def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), botto
             canvas.rect("mcon", x - 0.085, bottom_mcon + k * 0.36, x + 0.085, bottom_mcon + k * 0.36 + 0.17)
         canvas.rect("m1", x - 0.13, bottom_mcon - 0.06, x + 0.13, bottom_mcon + (mcons - 1) * 0.36 + 0.17 + 0.06)
 
-    # dummy ties: the outer strip's contact bar reaches round to the dummy's head. Gate, source and drain share
-    # one net because LVS drops only such dummies; a gate on the well would leave an extra device.
-    for j in dummies:
-        outer = 0 if j == 0 else len(strips) - 1
-        assert strips[outer] == strips[outer - 1 if outer else 1], "a dummy must sit between strips of one net"
-        level = levels[tie]
-        xa, xb = sorted((xs[outer], xg[j]))
-        canvas.rect("li", xa - 0.165, level - 0.03, xb + 0.165, level + CONTACT + 0.03)
-        if tie == "top":
-            canvas.rect("li", xs[outer] - 0.085, li_high - 0.1, xs[outer] + 0.085, level + CONTACT + 0.03)
-        else:
-            canvas.rect("li", xs[outer] - 0.085, level - 0.03, xs[outer] + 0.085, li_low + 0.1)
     return Row(xs=xs, xg=xg, gates=gates, strips=strips, box=(x0, y0, x1, y1), bars=bars, levels=levels, heads=heads,
-               li_low=li_low, li_high=li_high,
+               dummies=ends, outer=(x0 - reach, x1 + reach), li_low=li_low, li_high=li_high,
                m1_low=bottom_mcon - 0.06, m1_high=bottom_mcon + (mcons - 1) * 0.36 + 0.17 + 0.06)
 
 
@@ -357,10 +346,8 @@ def preamp(c, x0, y0, variant):
                 (["inn", "inp", "inp", "inn"], ["d2", "tail", "d1", "tail"], y0)]
     rows = []
     for gate_group, strip_group, y in patterns:
-        gates = ["dummy"] + gate_group * groups + ["dummy"]
-        active = strip_group * groups + strip_group[:1]
-        rows.append(mos_row(c, x0, y, pair["kind"], pair["w"], pair["l"], gates, active[:1] + active + active[-1:],
-                            top=["inn"], bottom=["inp"]))
+        rows.append(mos_row(c, x0, y, pair["kind"], pair["w"], pair["l"], gate_group * groups,
+                            strip_group * groups + strip_group[:1], top=["inn"], bottom=["inp"], dummies="top"))
 
     # tail row: tail units round the ib diode, the cascode bias device at the east end
     units = ["tail"] * (tail["units"] // 2) + ["ib"] + ["tail"] * (tail["units"] - tail["units"] // 2)
@@ -368,15 +355,21 @@ def preamp(c, x0, y0, variant):
     for net in units:
         strips += [net, "vdd"]
     strips.append("vb")
-    gates = ["dummy"] + ["ib"] * (len(strips) - 1) + ["dummy"]
-    top_row = mos_row(c, x0, y0 + 2 * step, "pfet", tail["w"], tail["l"], gates, strips[:1] + strips + strips[-1:],
-                      top=["ib"])
+    top_row = mos_row(c, x0, y0 + 2 * step, "pfet", tail["w"], tail["l"], ["ib"] * (len(strips) - 1), strips,
+                      top=["ib"], dummies="top")
 
     # n-well and its tap ring (vdd)
-    right = max(row.box[2] for row in rows + [top_row])
-    ring_box = (x0 - RING_CLEAR - 0.29, y0 - RING_CLEAR - 0.29, right + RING_CLEAR + 0.29, top_row.box[3] + RING_CLEAR + 0.29)
+    left = min(row.outer[0] for row in rows + [top_row])
+    right = max(row.outer[1] for row in rows + [top_row])
+    ring_box = (left - RING_CLEAR - 0.29, y0 - RING_CLEAR - 0.29, right + RING_CLEAR + 0.29, top_row.box[3] + RING_CLEAR + 0.29)
     ring(c, *ring_box, "n")
     c.rect("nwell", ring_box[0] - 0.18, ring_box[1] - 0.18, ring_box[2] + 0.18, ring_box[3] + 0.18)
+
+    # dummy poly tied across to the ring
+    for row in rows + [top_row]:
+        for x, y in row.dummies:
+            edge = ring_box[0] + 0.2 if x < row.box[0] else ring_box[2] - 0.2
+            c.rect("li", min(x - 0.165, edge), y - CONTACT / 2 - 0.03, max(x + 0.165, edge), y + CONTACT / 2 + 0.03)
 
     # verticals on metal 3: gates on the west, drains, tail and cascode bias on the east
     left = {"inn": ring_box[0] - 0.9, "inp": ring_box[0] - 1.7, "ib": ring_box[0] - 2.5}
@@ -438,12 +431,13 @@ def preamp(c, x0, y0, variant):
         spans[gate].append(y)
         spans[drain].append(y)
 
-    # cascodes, each in its own n-well tied to its source: d2 below, d1 above
+    # cascodes, each in its own n-well tied to its source: d2 below and upside down, d1 above, mirror images whose
+    # drain buses face each other, so that neither output lies along the other side's source
     xc = east["vb"] + 2.0 + RING_CLEAR
     points = {}
     y_low = ring_box[1] + 0.3
-    for source, drain in (("d2", "outp"), ("d1", "outn")):
-        well, row, y_source, y_drain, y_gate = cascode_cell(c, xc, y_low + 0.18 + 0.29 + RING_CLEAR, source, drain)
+    for source, drain, flip in (("d2", "outp", True), ("d1", "outn", False)):
+        well, row, y_source, y_drain, y_gate = cascode_cell(c, xc, y_low, source, drain, flip)
         c.rect("m2", east[source] - 0.25, y_source - 0.5, row.xs[0], y_source + 0.5)
         c.via(east[source], y_source, "m2", "m3", height=0.8)
         c.rect("m2", east["vb"] - 0.13, y_gate - 0.15, row.box[0] - 0.37, y_gate + 0.15)
@@ -456,25 +450,29 @@ def preamp(c, x0, y0, variant):
     return Row(ring=ring_box, left=left, east=east, spans=spans, cascode_right=cascode_right, points=points)
 
 
-def cascode_cell(c, x0, y0, source, drain):
-    """One cascode in its own n-well, tap ring on its source; buses source (upper) and drain (lower).
+def cascode_cell(c, x0, y_low, source, drain, flip=False):
+    """One cascode in its own n-well from y_low up, tap ring on its source; gate strap and drain bus at the bottom,
+    source bus above them, or all upside down with flip.
 
     Returns the well's box, the row, the source and drain bus centres, and the gate strap's centre (west end).
     """
     size = SIZES["cascode"]
+    gate_side = "top" if flip else "bottom"
+    below, above = (0.45, RING_CLEAR) if flip else (RING_CLEAR, 0.45)
+    y0 = y_low + 0.18 + 0.29 + below
     strips = [source if k % 2 == 0 else drain for k in range(size["fingers"] + 1)]
-    row = mos_row(c, x0, y0, "plvt", size["w"], size["l"], ["vb"] * size["fingers"], strips, bottom=["vb"])
+    row = mos_row(c, x0, y0, "plvt", size["w"], size["l"], ["vb"] * size["fingers"], strips, **{gate_side: ["vb"]})
     centres, height = buses(y0, size["w"], 2)
-    tie_strips(c, row, [drain, source], centres, height)
-    ring_box = (x0 - RING_CLEAR - 0.29, y0 - RING_CLEAR - 0.29, row.box[2] + RING_CLEAR + 0.29, row.box[3] + 0.45 + 0.29)
+    tie_strips(c, row, [drain, source][::-1 if flip else 1], centres, height)
+    ring_box = (x0 - RING_CLEAR - 0.29, y0 - below - 0.29, row.box[2] + RING_CLEAR + 0.29, row.box[3] + above + 0.29)
     ring(c, *ring_box, "n")
     well = (ring_box[0] - 0.18, ring_box[1] - 0.18, ring_box[2] + 0.18, ring_box[3] + 0.18)
     c.rect("nwell", *well)
-    y_drain, y_source = centres
+    y_drain, y_source = centres[::-1] if flip else centres
     c.rect("m2", ring_box[0], y_source - height / 2, row.xs[-1] + 0.25, y_source + height / 2)
     c.via(ring_box[0] + 0.145, y_source, "m1", "m2", height=height - 0.2)
     c.rect("m2", row.xs[0] - 0.25, y_drain - height / 2, ring_box[2] + 0.6, y_drain + height / 2)
-    y_gate = strap(c, row, "bottom", "vb", row.box[0] - 0.5)
+    y_gate = strap(c, row, gate_side, "vb", row.box[0] - 0.5)
     c.via(row.box[0] - 0.5, y_gate, "m1", "m2")
     return well, row, y_source, y_drain, y_gate
 
@@ -541,44 +539,53 @@ def resistor_bank(c, x_body, y_first):
         join(k, k + 1, x_east if (k - first) % 2 == 0 else x_west)
     return Row(centres=centres, west=x_west, east=x_east, outp=3, outn=4, vb=first + string - 1,
                vss_west=[0, first, count - 1])
-# StrongARM, NOR latch and output buffer: a p row over a channel of metal 2 tracks over an n row
-# vss shields keep each differential pair of tracks between equal neighbours
-TRACKS = ["shield", "pp", "pn", "shield", "x1", "x2", "shield", "sq", "sqb", "shield", "clk", "clkb", "lq", "lb", "lqb", "out"]
-BUSES = {"x1": 0.55, "x2": 1.35, "ts": 2.45}     # metal 2 over the StrongARM's p devices, above the row's base
+# StrongARM, NOR latch and output buffer: a p row over a channel of metal 2 tracks over an n row, the StrongARM and latch
+# mirror images about column MIRROR. vss shields keep each net of a differential pair between equal neighbours. x1 and
+# x2 share one track, each on its own side of the axis. sq and sqb change tracks at the axis ("a|b" is a track that a
+# takes west of the axis and b east of it), so that each lies as near x1 as the other does to x2.
+MIRROR = 18.5
+TRACKS = ["shield", "pp", "shield", "pn", "shield", "x1 x2", "shield", "sq|sqb", "shield", "sqb|sq", "shield", "clk", "clkb",
+          "shield", "lq", "lb", "lqb", "out"]
+# metal 2 buses over the StrongARM's p devices, heights above the row's base: x1 and x2 between two ts buses, so that
+# each has ts on one side and its partner on the other
+BUSES = {"ts": (0.45, 2.55), "x1": (1.15,), "x2": (1.85,)}
 
 
 def logic_devices():
     """Each logic device: (row, x of its first strip in um, size, gates, strips, strip pitch, gate bars' columns).
 
     Columns count in GRID from the row's origin (the n row's lie half a pitch over), and a strip whose net has a track
-    must sit on one. The StrongARM sits symmetric about 10.5 GRID: its pair as two islands, A B and B A, with dummy
-    poly at their ends, and its n devices as one island, x1 vss sqb vss sq vss x2. Free columns keep the columns of
-    sq and sqb away from those of the clocks and the latch's outputs.
+    must sit on one. The StrongARM and the latch are mirror images about column MIRROR, with each net in the place of
+    its partner (x1 and x2, sq and sqb, lq and lb, p1 and p2): the pair as two islands, A B and B A, with dummy poly
+    at their ends, the n devices as one island, x1 vss sqb vss sq vss x2, the latch's halves on either side and the
+    tail switch's two fingers beyond them. The clock inverter shares the west finger's diffusion, and the output
+    buffer sits at the east end.
+
+    The pair's islands stand a column apart. Side by side, the inner x2 strips faced each other across one dummy while
+    the outer x1 strips faced open well, and x1 carried 0.15 fF more to vdd.
     """
-    pair = SIZES["sa_pair"]
-    assert SIZES["sa_clock_p"]["w"] == SIZES["sa_tail"]["w"] and pair["fingers"] == 2
+    pair, tail = SIZES["sa_pair"], SIZES["sa_tail"]
+    assert pair["fingers"] == 2 and tail["fingers"] == 2 and SIZES["sa_clock_p"] == {"w": tail["w"], "l": tail["l"]}
     assert SIZES["sa_reset"] == SIZES["sa_cross_n"]
     pitch = pair["l"] + SD
-    span = 2 * (2 * pitch + SD) + 2 * 0.075 + pair["l"]
-    island = 10.5 * GRID - span / 2 + SD / 2
-    second = island + 2 * pitch + SD + 2 * 0.075 + pair["l"]
     return [
-        ("p", 0.0, SIZES["sa_tail"], ["clk", "clkb", "clkb"], ["clkb", "vdd", "ts", "vdd"], 0.52, {"clk": -1, "clkb": 2}),
-        ("p", 5 * GRID, SIZES["sa_cross_p"], ["sq"], ["sqb", "x1"], GRID, {"sq": 4}),
-        ("p", island, pair, ["pp", "pn"], ["x1", "ts", "x2"], pitch, {"pp": 8, "pn": 10}),
-        ("p", second, pair, ["pn", "pp"], ["x2", "ts", "x1"], pitch, {"pn": 11, "pp": 13}),
-        ("p", 15 * GRID, SIZES["sa_cross_p"], ["sqb"], ["x2", "sq"], GRID, {"sqb": 17}),
-        ("p", 20 * GRID, SIZES["latch_p"], ["sqb", "lb"], ["vdd", "p1", "lq"], GRID, {"sqb": 19, "lb": 23}),
-        ("p", 27 * GRID, SIZES["latch_p"], ["sq", "lq"], ["vdd", "p2", "lb"], GRID, {"sq": 26, "lq": 30}),
-        ("p", 32 * GRID, SIZES["buffer_p"], ["lq"], ["vdd", "lqb"], GRID, {"lq": 31}),
-        ("p", 35 * GRID, SIZES["driver_p"], ["lqb"], ["vdd", "out"], GRID, {"lqb": 34}),
-        ("n", 0.5 * GRID, SIZES["sa_clock_n"], ["clk"], ["clkb", "vss"], GRID, {"clk": -1}),
-        ("n", 7.5 * GRID, SIZES["sa_reset"], ["clkb", "clkb", "sq", "sqb", "clkb", "clkb"],
-         ["x1", "vss", "sqb", "vss", "sq", "vss", "x2"], GRID, {"clkb": (6, 14), "sq": 8, "sqb": 12}),
-        ("n", 20.5 * GRID, SIZES["latch_n"], ["sqb", "lb"], ["lq", "vss", "lq"], GRID, {"sqb": 18, "lb": 23}),
-        ("n", 27.5 * GRID, SIZES["latch_n"], ["sq", "lq"], ["lb", "vss", "lb"], GRID, {"sq": 25, "lq": 30}),
-        ("n", 32.5 * GRID, SIZES["buffer_n"], ["lq"], ["vss", "lqb"], GRID, {"lq": 31}),
-        ("n", 35.5 * GRID, SIZES["driver_n"], ["lqb"], ["vss", "out"], GRID, {"lqb": 34}),
+        ("p", 1 * GRID, tail, ["clk", "clkb"], ["clkb", "vdd", "ts"], GRID, {"clk": 0, "clkb": 4}),
+        ("p", 7 * GRID, SIZES["latch_p"], ["lb", "sqb"], ["lq", "p1", "vdd"], GRID, {"lb": 6, "sqb": 10}),
+        ("p", 13 * GRID, SIZES["sa_cross_p"], ["sq"], ["sqb", "x1"], GRID, {"sq": 12}),
+        ("p", 15.5 * GRID, pair, ["pp", "pn"], ["x1", "ts", "x2"], pitch, {"pp": 16, "pn": 17}),
+        ("p", 21.5 * GRID - 2 * pitch, pair, ["pn", "pp"], ["x2", "ts", "x1"], pitch, {"pn": 20, "pp": 21}),
+        ("p", 23 * GRID, SIZES["sa_cross_p"], ["sqb"], ["x2", "sq"], GRID, {"sqb": 25}),
+        ("p", 28 * GRID, SIZES["latch_p"], ["sq", "lq"], ["vdd", "p2", "lb"], GRID, {"sq": 27, "lq": 31}),
+        ("p", 34 * GRID, tail, ["clkb"], ["ts", "vdd"], GRID, {"clkb": 33}),
+        ("p", 37 * GRID, SIZES["buffer_p"], ["lq"], ["vdd", "lqb"], GRID, {"lq": 36}),
+        ("p", 40 * GRID, SIZES["driver_p"], ["lqb"], ["vdd", "out"], GRID, {"lqb": 39}),
+        ("n", 1.5 * GRID, SIZES["sa_clock_n"], ["clk"], ["clkb", "vss"], GRID, {"clk": 0}),
+        ("n", 6.5 * GRID, SIZES["latch_n"], ["lb", "sqb"], ["lq", "vss", "lq"], GRID, {"lb": 5, "sqb": 10}),
+        ("n", 15.5 * GRID, SIZES["sa_reset"], ["clkb", "clkb", "sq", "sqb", "clkb", "clkb"],
+         ["x1", "vss", "sqb", "vss", "sq", "vss", "x2"], GRID, {"clkb": (14, 22), "sq": 16, "sqb": 20}),
+        ("n", 28.5 * GRID, SIZES["latch_n"], ["sq", "lq"], ["lb", "vss", "lb"], GRID, {"sq": 26, "lq": 31}),
+        ("n", 37.5 * GRID, SIZES["buffer_n"], ["lq"], ["vss", "lqb"], GRID, {"lq": 36}),
+        ("n", 40.5 * GRID, SIZES["driver_n"], ["lqb"], ["vss", "out"], GRID, {"lqb": 39}),
     ]
 
 
@@ -588,7 +595,13 @@ def logic(c, x0, y_rail):
     tallest_p = max(size["w"] for kind, _, size, *_ in devices if kind == "p")
     tallest_n = max(size["w"] for kind, _, size, *_ in devices if kind == "n")
     y_p = y_rail - 0.7 - tallest_p
-    track = {net: y_p - 1.0 - k * TRACK for k, net in enumerate(TRACKS) if net != "shield"}
+    track, east = {}, {}
+    for k, nets in enumerate(TRACKS):
+        for net in nets.split():
+            if net != "shield":
+                west_net, _, east_net = net.partition("|")
+                track[west_net] = east[east_net or west_net] = y_p - 1.0 - k * TRACK
+    axis = x0 + MIRROR * GRID
     shields = [y_p - 1.0 - k * TRACK for k, net in enumerate(TRACKS) if net == "shield"]
     y_n = y_p - 1.0 - len(TRACKS) * TRACK
     y_vss = y_n - tallest_n - 0.7
@@ -613,7 +626,8 @@ def logic(c, x0, y_rail):
                 reach = y_rail if kind == "p" else y_vss
                 c.rect("m1", x - 0.13, min(reach, row.m1_low), x + 0.13, max(reach, row.m1_high))
             if kind == "p" and net in BUSES:
-                c.via(x, y_p + BUSES[net], "m1", "m2")
+                for height in BUSES[net]:
+                    c.via(x, y_p + height, "m1", "m2")
                 bus_ends.setdefault(net, []).append(x)
             # the pair's strips reach x1 and x2 through the buses only
             if net in track and "pp" not in gates:
@@ -630,7 +644,7 @@ def logic(c, x0, y_rail):
                 columns.append((x, net, (bottom + top) / 2 + (0.145 if kind == "p" else -0.145)))
             c.rect("li", left, bottom, right, top)
 
-    # the StrongARM pair's dummy poly, one between the islands and one at each outer end, tied up to the vdd rail
+    # the StrongARM pair's dummy poly at both ends of each island, tied up to the vdd rail
     pair = SIZES["sa_pair"]
     level = y_p + pair["w"] + 0.35
     for x in {round(edge, 3) for row in pair_rows for edge in (row.box[0] - 0.075 - pair["l"] / 2, row.box[2] + 0.075 + pair["l"] / 2)}:
@@ -639,19 +653,30 @@ def logic(c, x0, y_rail):
         c.rect("npc", x - 0.185, level - 0.1, x + 0.185, level + CONTACT + 0.1)
         c.rect("li", x - 0.125, level - 0.08, x + 0.125, y_rail)
 
-    # buses over the StrongARM's p devices; ts runs on over both cross-coupled drains alike
-    bus_ends["ts"].append(max(bus_ends["x2"]) + GRID)
+    # buses over the StrongARM's p devices: x1 and x2 over one span, ts from one tail finger to the other
+    span = (min(bus_ends["x1"] + bus_ends["x2"]), max(bus_ends["x1"] + bus_ends["x2"]))
+    bus_ends["x1"] += span
+    bus_ends["x2"] += span
     for net, xs in bus_ends.items():
-        c.rect("m2", min(xs) - 0.13, y_p + BUSES[net] - 0.2, max(xs) + 0.13, y_p + BUSES[net] + 0.2)
+        for height in BUSES[net]:
+            c.rect("m2", min(xs) - 0.13, y_p + height - 0.2, max(xs) + 0.13, y_p + height + 0.2)
 
     # metal 1 columns into the channel, metal 2 tracks along it
     extent = {}
     for x, net, start in columns:
-        y = track[net]
+        y = track[net] if x < axis else east[net]
         c.rect("m1", x - 0.13, min(start, y - 0.16), x + 0.13, max(start, y + 0.16))
         c.via(x, y, "m1", "m2")
         extent.setdefault(net, []).append(x)
-    taken = sorted({(round(x, 3), net) for x, net, _ in columns})
+
+    # vss columns between the StrongARM's x1 and x2 columns and the pair's jogs. pp's jogs lie nearer the x columns than
+    # pn's, and without these pp carried 0.045 fF more to x1 and x2 together than pn did.
+    guards = [x0 + column * GRID for column in (15, 2 * MIRROR - 15)]
+    for x in guards:
+        c.rect("m1", x - 0.13, shields[2] - 0.16, x + 0.13, y_p - 0.3)
+        for y in shields[:3]:
+            c.via(x, y, "m1", "m2")
+    taken = sorted({(round(x, 3), net) for x, net, _ in columns} | {(round(x, 3), "vss") for x in guards})
     clashes = [(a, b) for a, b in zip(taken, taken[1:]) if b[0] - a[0] < 0.4]
     assert not clashes, f"logic columns collide: {clashes}"
 
@@ -672,12 +697,31 @@ def logic(c, x0, y_rail):
         c.rect("m2", x_shield - 0.13, y - 0.16, x_right - 0.6, y + 0.16)
         c.via(x_shield, y, "m1", "m2")
     c.rect("m1", x_shield - 0.13, y_vss, x_shield + 0.13, shields[0] + 0.16)
-    return Row(track=track, extent=extent, y_vss=y_vss, y_rail=y_rail, right=x_right)
+    return Row(track=track, east=east, axis=axis, extent=extent, y_vss=y_vss, y_rail=y_rail, right=x_right)
 
 
 def track_line(c, logic_row, net, x_from, x_to):
-    y = logic_row.track[net]
-    c.rect("m2", x_from, y - 0.16, x_to, y + 0.16)
+    """A metal 2 track; one that changes tracks at the axis steps down on metal 1 from the upper track, or up on metal 3
+    from the lower one, passing over the other's step."""
+    west, east, axis = logic_row.track[net], logic_row.east[net], logic_row.axis
+    if west == east:
+        c.rect("m2", x_from, west - 0.16, x_to, west + 0.16)
+        return
+    assert x_from < axis - 1.0 and x_to > axis + 1.0
+    if west > east:
+        c.rect("m2", x_from, west - 0.16, axis, west + 0.16)
+        c.rect("m2", axis, east - 0.16, x_to, east + 0.16)
+        c.rect("m1", axis - 0.13, east, axis + 0.13, west)
+        for y in (west, east):
+            c.via(axis, y, "m1", "m2")
+    else:
+        step = 0.6
+        c.rect("m2", x_from, west - 0.16, axis - step, west + 0.16)
+        c.rect("m2", axis + step, east - 0.16, x_to, east + 0.16)
+        c.rect("m3", axis - step - 0.15, west, axis - step + 0.15, east + 0.15)
+        c.rect("m3", axis - step - 0.15, east - 0.15, axis + step + 0.15, east + 0.15)
+        c.via(axis - step, west, "m2", "m3")
+        c.via(axis + step, east, "m2", "m3")
 
 
 
@@ -692,18 +736,20 @@ def comparator(layout, variant):
     y_bank = bank.centres[-1] + unit["w"] / 2
     pre = preamp(c, 5.5, y_bank + 1.8 + RING_CLEAR + 0.29, variant)
     spans = pre.spans
-    x_outn, x_outp = pre.cascode_right + 0.9, pre.cascode_right + 2.9
+    # output verticals 2.9 um clear of the cascodes. At 0.9 um, outn ran along the d2 cascode and took 0.15 fF more
+    # from d2 than outp took from d1.
+    x_outn, x_outp = pre.cascode_right + 2.9, pre.cascode_right + 4.9
 
     # logic beside the cascodes, its vdd rail in line with the preamplifier's ring
     y_rail = pre.ring[3] - 0.145
-    logic_x = x_outp + 4.5
+    logic_x = x_outp + 3.7
     lg = logic(c, logic_x, y_rail)
     c.rect("m1", pre.ring[2] - 0.29, y_rail - 0.3, logic_x - 1.5, y_rail + 0.3)
 
-    # cascode drains to the output verticals
+    # cascode drains to the output verticals, both pads of one length: outn's runs on under outp's vertical
     for net, x in (("outn", x_outn), ("outp", x_outp)):
         y = pre.points[net]
-        c.rect("m2", pre.cascode_right - 1.0, y - 1.0, x + 0.25, y + 1.0)
+        c.rect("m2", pre.cascode_right - 1.0, y - 1.0, x_outp + 0.25, y + 1.0)
         c.via(x, y, "m2", "m3", height=1.6)
 
     # outputs east to the loads under the logic, two lines of nearly one length kept apart; the clamps sit between
@@ -732,12 +778,12 @@ def comparator(layout, variant):
     for net, x in [*pre.left.items(), *pre.east.items()]:
         c.rect("m3", x - 0.25, min(spans[net]) - 0.25, x + 0.25, max(spans[net]) + 0.25)
 
-    # output verticals up to the StrongARM's input tracks
+    # output verticals up to the StrongARM's input tracks, which both start at outn's
     tracks = {}
     for net, x, y, track in (("outn", x_outn, y_outn, "pn"), ("outp", x_outp, y_outp, "pp")):
         c.via(x, lg.track[track], "m2", "m3")
         c.rect("m3", x - 0.25, y - 0.25, x + 0.25, lg.track[track] + 0.25)
-        tracks[track] = [x - 0.25, max(lg.extent[track]) + 0.2]
+        tracks[track] = [x_outn - 0.25, max(lg.extent[track]) + 0.2]
 
     # ring: p taps (vss) round the whole comparator; the resistors' vss heads and the logic's vss rail to it
     right = lg.right + 3.0
@@ -762,6 +808,11 @@ def comparator(layout, variant):
         length = max(tracks[a][1] - tracks[a][0], tracks[b][1] - tracks[b][0])
         for net in (a, b):
             tracks[net][1] = tracks[net][0] + length
+
+    # pp and pn come in from the west and run on east to column 33, the mirror image of the west tail finger's jog, so
+    # that every column of the StrongARM and the latch crosses them as its mirror image does
+    for net in ("pp", "pn"):
+        tracks[net][1] = max(tracks[net][1], logic_x + (2 * MIRROR - 4) * GRID)
     for net, (west, east) in tracks.items():
         track_line(c, lg, net, west, east)
 
