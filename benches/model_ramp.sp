@@ -1,5 +1,5 @@
 model_ramp: the ramp path for the model, 1 kohm source to bus, and the buffer's slew
-* fujim_bias, fujim_mux (sel = 1), fujim_buf with its 1 pF input capacitor, fujim_tgate and the
+* fujim_bias, fujim_mux (sel = 1), fujim_buf, fujim_tgate and the
 * 10 pF bus, wired as in fujim_afe, with the ladder feeding vcm and the window preamplifiers (each
 * into a StrongARM held in reset) loading the bus and the taps; the triangle's input of the
 * multiplexer is held at 0.5 V through 1 kohm.  Supply and reference ramp over 1 us as in the
@@ -51,7 +51,6 @@ xlad vref 0 vrp vcm vrn fujim_ladder
 xbias vdd 0 vcm clk_bias vdd ib_ota ib_buf ib_hi ib_lo io fujim_bias
 xmux vdd 0 tri ramp sel_i buf_in fujim_mux
 xbuf vdd 0 buf_in buf_out atb ib_buf fujim_buf
-xcbi buf_in 0 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
 xsw buf_out atb en_i enb_i vdd 0 fujim_tgate
 cbus atb 0 10p
 * the triangle's bias inputs, loaded as by its diodes

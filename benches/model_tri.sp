@@ -1,5 +1,5 @@
 model_tri: the self-test path for the model, triangle to bus, and the comparators' clock
-* fujim_bias, fujim_tri, fujim_mux (sel = 0), fujim_buf with its 1 pF input capacitor, fujim_tgate,
+* fujim_bias, fujim_tri, fujim_mux (sel = 0), fujim_buf, fujim_tgate,
 * the 10 pF bus and fujim_core, wired as in fujim_afe, hi and lo loaded by the sequencer's input
 * cells.  Supply, reference, clocks and control come as in the top bench: the supply and vref ramp
 * over 1 us, clk and tclk through 50 ohm into the macro's clock buffers, fast high until tfast,
@@ -55,7 +55,6 @@ xbias vdd 0 vcm clk_bias vdd ib_ota ib_buf ib_hi ib_lo io fujim_bias
 xtri vdd 0 tclk_i vcm io ib_ota fast_i tri fujim_tri
 xmux vdd 0 tri ramp sel_i buf_in fujim_mux
 xbuf vdd 0 buf_in buf_out atb ib_buf fujim_buf
-xcbi buf_in 0 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
 xsw buf_out atb en_i enb_i vdd 0 fujim_tgate
 cbus atb 0 10p
 * the ramp input idles at its low level through its 1 kohm source

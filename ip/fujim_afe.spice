@@ -31,11 +31,6 @@ Xcore vdd vss vref clk_cmp atb ib_hi ib_lo hi lo vcm fujim_core
 Xtri vdd vss tclk_i vcm io ib_ota fast_i tri fujim_tri
 Xmux vdd vss tri ramp sel_i buf_in fujim_mux
 Xbuf vdd vss buf_in buf_out atb ib_buf fujim_buf
-* 1 pF on the buffer's input: a follower driving the 10 pF bus presents a negative input resistance
-* at 100-200 MHz, and behind the multiplexer (about 0.5 kohm) it made the triangle's OTA ring at
-* each tclk edge (a 100 mV spike on the bus); 1 pF swamps it, adding 0.5-1.5 ns of source time
-* constant (22.4 um x 22.4 um cap_mim_m3_1)
-XCBI buf_in vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36
 Xsw buf_out atb en_i enb_i vdd vss fujim_tgate
 * estimated wire loads of the macro's own nets (routing between blocks, 20-60 um each)
 Cw_clk_cmp clk_cmp vss 10f

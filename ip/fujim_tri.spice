@@ -20,9 +20,11 @@ Xota vdd vss vcm inn out ib fujim_fcota
 XRZ out nz vss sky130_fd_pr__res_high_po w=1 l=6.5
 * C 4.0 pF
 XC nz sum sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
-* own compensation: 1 pF keeps the OTA's output pole dominant with the multiplexer open; with
-* 0.5 pF the loop had 45 deg and each corner overshot, with 1.5 pF the corners round inward
-XCO out vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* own compensation: 2 pF keeps the OTA's output pole dominant in both multiplexer states and
+* holds each corner's step near 1.5 mV at the bus. It took over a 1 pF that sat on the buffer's
+* input behind the multiplexer, where it also rounded the ramp's corners (0.4 % of VA at tt);
+* without either, each corner stepped 13 mV outward
+XCO out vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * ---- push Io, fixed pull 2 Io ----
 XMI io io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,5 +1,5 @@
 // Source multiplexer: passes the triangle (sel = 0) or the ramp (sel = 1) to the buffer's input
-// through the lag of its switch and the 1 pF on that input.
+// through the lag of its switch and that input.
 `timescale 1ns/1ps
 module fujim_model_mux
     import fujim_model_pkg::*;

@@ -257,3 +257,65 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     on the whole circuit (four samples at tt and at ff_hot) then put the triangle's midpoint at
     the bus within 13 mV of vcm in every sample, and every self-test read Go (FUJIM run record,
     "Mismatch-hardened servo and sampling windows").
+
+## Drawn core after the second review
+
+49. **The preamplifiers' end dummies doubled their drain nodes' junction area.** Each pair row
+    ended in dummies with gate, source and drain on d1 or d2, and Magic gives such a device the
+    node's whole diffusion on top of every finger's share: hi d1 and d2 extracted at 100 um^2
+    against 52.2 drawn (its d1 and d2 are now 46.4 um^2 as drawn, lo 29.0). Fix: dummy poly on
+    the field at the end of each row, tied to the n-well ring.
+50. **Dummy poly over the ring extracted as a varactor.** The tail row's 1 um dummy poly
+    overlapped the n-tap ring by 0.075 um and Magic found a cap_var_lvt there, so LVS failed.
+    Fix: the ring is placed from the dummy poly's outer edge.
+51. **The drawn core narrowed the window by 0.6 mV.** The StrongARM's two pair islands sat side
+    by side, so the inner x2 strips faced each other over a shared dummy while x1 faced open
+    n-well (0.15 fF more on x1); the latch halves were translated copies, so sq's jog sat
+    between two lb columns; and the stacked cascodes were translated too, so outn's drain bus lay
+    over d2's source (pn 0.26 fF to d2 against pp's 0.03 fF to d1). Equal totals on each pair of
+    nets were not enough: making outn's pad as long as outp's moved the high trip from -0.12 to
+    -0.23 mV, because what counts is each net's coupling to every node that moves at the clock
+    edge, matched against its partner's. Averaging the extracted capacitances of d1/d2, pp/pn,
+    x1/x2 and sq/sqb in a copy of the netlist gave back the schematic's trips exactly, which
+    named the nets. Fix: the pair's islands a column apart, latch halves as mirror images about
+    the StrongARM, x1 and x2 on one track between equal buses, vss shields between pair nets,
+    sq and sqb changing tracks at the axis, the lower cascode drawn upside down and two vss guard
+    columns. The extracted static trips at tt are now 0.649463 and 0.349678 V against the
+    schematic's 0.649502 and 0.349678 V (cmp_tdec, nine recorded attempts).
+
+## Model
+
+52. **Icarus hung where the ramp's bus switch closed.** A slew that ended within 1 ps rounded
+    its wait to zero and looped at one instant. Fix: the wait is never under 1 ps, and the slew
+    ends once time reaches it.
+53. **Undefined bits at time 0 became NaN and stuck in the ramp's lag.** Fix: every block starts
+    from a defined form, and an undefined start takes the input's value.
+54. **Verilator inlined the model's package functions into 70 MB of C++**, built for three
+    minutes and then read a bus minimum of 0 where Icarus gave 0.2527 V. Fix: the package's
+    routines are kept out of line (0.6 MB, a 14 s build, the same results as Icarus).
+55. **The triangle's block deck read its slopes 0.2 % low with the schematic core.** The
+    extracted core loads the bus and the taps as in the whole circuit, the schematic does not,
+    although vcm and the taps agreed to 0.01 mV. Fix: the deck holds the extracted core.
+56. **The model's triangle midpoint sits 3 to 8 mV high** (open). The triangle deck reads the
+    servo about 3 us after the fast acquisition ends, while it still rings (a period of about
+    7 us at tt), so the model's N1 and N2 split differently from the circuit's; N1 + N2, and so
+    VA, agree within a count. Reading it after the ringing needs about 16 us of the circuit,
+    roughly 220 CPU-seconds at tt, beyond the block runs' budget.
+
+## The main figure as a bound
+
+57. **The ramp read 2.1 % high at tt once the figure became a bound.** With each comparator's
+    trip pinned by its block run and the sampling phase swept, the ramp's worst VA error at tt
+    was 2.12 % (the self-test's 1.08 %), over va_err_tt's 2 %: the bus's extremes stood 2.3 mV
+    inside the ramp's at the top and 2 mV at the bottom, a VA 1.1 % short of the source's
+    0.23 V, while the counts see the straight lines. A scratch deck of the ramp path (bias,
+    multiplexer, buffer, switch, 10 pF) put 0.4 % of it at tt and 0.3 % at ss_cold on the 1 pF
+    that sat on the buffer's input behind the 1 kohm source and the multiplexer; the rest is the
+    buffer's own lag, 1.7 ns at ss_cold (phase margin 73 deg there), which raises the trough
+    after the 40 ns flyback by 5 mV. The 1 pF alone removed put the triangle's corner step at
+    the bus at 13 mV (it had loaded the OTA's output through the multiplexer). Fix: the 1 pF
+    moved onto the OTA's own output (its capacitor from 1 to 2 pF), off the ramp's path. The
+    whole circuit, schematic but for the comparator core (as drawn before failure 51), then
+    gave 1.68 / 2.23 / 1.49 / 1.26 % at tt / ss_cold / ss_hot / ff_hot (from 2.12 and 2.57 %
+    at tt and ss_cold), the corner step 1.7 / 1.1 / -0.6 / 1.3 mV, and tri_loop's OTA margin
+    73.6 deg at ff_hot.
