@@ -5,21 +5,32 @@ cmp_thr: window comparator trip points with the bus crossing each tap at the tri
 * loaded by the sequencer's input cell, the other bias outputs by diode-connected pfets.
 *
 * The bus moves at the self-test slope, 0.5 V in 237.04 ns, between extremes about 105 mV beyond
-* the taps. Each triangle period has four sampling edges that the bus crosses near a tap: vrn
+* the taps. A triangle period has four sampling edges that the bus crosses near a tap: vrn
 * rising at edge E, vrp rising at E + 150 ns, vrp falling at E + 250 ns, vrn falling at
 * E + 400 ns. The segment across 0.45-0.55 V and the height of each extreme are set so that the
-* bus passes tap + x(k) exactly at edge k, and a bisection on each x(k) in nine trials
-* (+-24 mV in, 0.094 mV out) finds the four trip levels at once; +-16 mV held too little of a
-* rising or falling trip at ss_cold, where the lag alone reached 10 mV. A trial runs two identical
-* periods from the operating point and reads the second, so each crossing sees the taps as they
-* are in steady operation. The trip level is the bus voltage measured at the core's clock edge.
+* bus passes tap + x(k) exactly at edge k, and a bisection on each x(k) finds the four trip
+* levels at once. A trial starts from the operating point on the falling slope, crosses vrn
+* at the first clock edge and then reads the next period, so that each crossing read has
+* the kicks of the crossings before it as in steady operation: read from a cold start the vrn
+* tap stood 0.53 mV off at its rising crossing, read this way each tap stands within 0.02 mV
+* of its place in a second whole period. The trip level is the bus voltage measured at the
+* core's clock edge.
 *
-* A comparator's trip on a rising and on a falling bus differ by twice its lag (the preamplifier's
-* output pole delays the decision by about 2 ns, 4 mV at this slope); the lag moves both crossings
-* of a period equally and leaves the counts alone. Its threshold is the mean of the two, and
-* err_mv compares that with the quiet tap. The first transient holds the bus still for the quiet
-* taps, then steps it up past vrp and down past vrn to show each tap's recovery half a triangle
-* period after a crossing.
+* A rising trip lies above its tap by the comparator's lag (the preamplifier's output pole
+* delays the decision by about 3 ns, 6 to 10 mV at this slope) and a falling one as far below,
+* so the first brackets are -4 to +20 mV for the rising crossings and -20 to +4 mV for the
+* falling ones; eight halvings give 0.094 mV. The bracket counts only when trials fell on both
+* sides of the trip; a crossing that saw one side only is searched again over its bracket's end
+* +-24 mV in nine halvings. A comparator's trip on a rising and on a falling bus differ by twice
+* its lag, which moves both crossings of a period equally and leaves the counts alone. Its
+* threshold is the mean of the two, and err_mv compares that with the quiet tap. The decision
+* delay is read at the edge after a crossing in a trial that did not trip there, with the bus
+* about 100 mV past the trip (an ordinary decision): clk at half supply to the output at half
+* supply. The first transient holds the bus still for the quiet taps, then steps it up past vrp
+* and down past vrn to show each tap's recovery half a triangle period after a crossing.
+*
+* Steps are at most 5 ns: the decisions and clock edges set their own fine steps, and a 0.5 ns
+* limit over the still parts of each clock cycle took a third of the run for no change.
 vdd vdd 0 {vdd}
 .options reltol=1e-4
 
@@ -29,29 +40,33 @@ vdd vdd 0 {vdd}
 .param vtop={0.65+ext} vbot={0.35-ext}
 .csparam slope={slope} vtop={vtop}
 
-* quiet at 0.5 V to 1 us, up past vrp and hold, down past vrn and hold (trial = 0)
-.param tup={1u+(vtop-0.5)/slope}
-.param tdn={1.6u+(vtop-vbot)/slope}
-vrec atbs n_atb pwl(0 {(1-trial)*0.5} 1u {(1-trial)*0.5} {tup} {(1-trial)*vtop} 1.6u {(1-trial)*vtop}
-+ {tdn} {(1-trial)*vbot} 2.3u {(1-trial)*vbot})
+* quiet at 0.5 V to tq, up past vrp and hold, down past vrn and hold (trial = 0); the bias
+* pre-roll sees the step up at 1 us, the quiet run at 0.6 us
+.param tq=1u
+.param tup={tq+(vtop-0.5)/slope}
+.param tdn={tq+0.6u+(vtop-vbot)/slope}
+vrec atbs n_atb pwl(0 {(1-trial)*0.5} {tq} {(1-trial)*0.5} {tup} {(1-trial)*vtop} {tq+0.6u} {(1-trial)*vtop}
++ {tdn} {(1-trial)*vbot} {tq+1.3u} {(1-trial)*vbot})
 
-* two identical periods with edges E = 125.5 ns and 625.5 ns (trial = 1); see the header
-.param ea=125.5n eb=625.5n
+* trial (trial = 1): down past vrn at 25.5 ns, then the period read, E = 125.5 ns (clk's
+* third rising edge); see the header
 .param kt={0.35-ext+(x1+x4)/2} kp={0.65+ext+(x2+x3)/2}
 .param d1={(0.1-x1)/slope} d2={(0.1+x2)/slope} d3={(0.1+x3)/slope} d4={(0.1-x4)/slope}
 .param dp={(x3-x2)/(2*slope)} dt={(x4-x1)/(2*slope)}
-vtri n_atb 0 pwl(0 {trial*kt} {ea-50n+dt} {trial*kt}
-+ {ea+d1} {trial*0.45} {ea+150n-d2} {trial*0.55} {ea+200n+dp} {trial*kp}
-+ {ea+250n+d3} {trial*0.55} {ea+400n-d4} {trial*0.45} {ea+450n+dt} {trial*kt}
-+ {eb+d1} {trial*0.45} {eb+150n-d2} {trial*0.55} {eb+200n+dp} {trial*kp}
-+ {eb+250n+d3} {trial*0.55} {eb+400n-d4} {trial*0.45} {eb+450n+dt} {trial*kt})
+vtri n_atb 0 pwl(0 {trial*(0.35+x4+25.5n*slope)} {75.5n+dt} {trial*kt}
++ {125.5n+d1} {trial*0.45} {275.5n-d2} {trial*0.55} {325.5n+dp} {trial*kp}
++ {375.5n+d3} {trial*0.55} {525.5n-d4} {trial*0.45} {575.5n+dt} {trial*kt})
 ratb atbs atb 100
 catb atb 0 10p
 vrefs vrefs 0 1.2
 rref vrefs vref 100
+* the core's clock stands still during the bias pre-roll (ckc = 0)
+.param ckc=1
 vclk clks 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 rclk clks clka 50
-xcb clka 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+vclkc clkcs 0 pulse(0 {vdd*ckc} 25n 1n 1n 24n 50n)
+rclkc clkcs clkca 50
+xcb clkca 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xcbb clka 0 0 vdd vdd clk_bias sky130_fd_sc_hd__clkbuf_2
 
 xbias vdd 0 vcm clk_bias vdd ib_ota ib_buf ib_hi ib_lo io fujim_bias
@@ -71,30 +86,33 @@ cw_vcm vcm 0 8f
 
 .control
 save v(atb) v(hi) v(lo) v(clk) v(xcore.vrp) v(xcore.vrn) v(vdd) v(xbias.xcore.gc) v(xbias.x2) v(xbias.xcore.ga) v(vcm)
+alterparam ckc = 0
 source benches/bias_preroll.ngs
+alterparam ckc = 1
+alterparam tq = 0.6u
 reset
 
 * ---- quiet taps and their recovery
-tran 0.5n 2.3u
-meas tran vsup find v(vdd) at=0.9u
-meas tran vrp_tap avg v(xcore.vrp) from=0.5u to=1u
-meas tran vrn_tap avg v(xcore.vrn) from=0.5u to=1u
+tran 0.5n 1.9u 0 5n
+meas tran vsup find v(vdd) at=0.5u
+meas tran vrp_tap avg v(xcore.vrp) from=0.3u to=0.6u
+meas tran vrn_tap avg v(xcore.vrn) from=0.3u to=0.6u
 * a tap half a triangle period after the bus passed it, against its level at the end of the
 * hold; one clock period averages leave out the StrongARM's clock glitch
-let tpass = 1u + (0.65 - 0.5)/slope + 237n
+let tpass = 0.6u + (0.65 - 0.5)/slope + 237n
 let ta = tpass - 25n
 let tb = tpass + 25n
 meas tran vrp_half avg v(xcore.vrp) from=$&ta to=$&tb
-meas tran vrp_end avg v(xcore.vrp) from=1.5u to=1.6u
-meas tran vrp_max max v(xcore.vrp) from=1u to=1.6u
-meas tran vrp_min min v(xcore.vrp) from=1u to=1.6u
-let tpass = 1.6u + (vtop - 0.35)/slope + 237n
+meas tran vrp_end avg v(xcore.vrp) from=1.1u to=1.2u
+meas tran vrp_max max v(xcore.vrp) from=0.6u to=1.2u
+meas tran vrp_min min v(xcore.vrp) from=0.6u to=1.2u
+let tpass = 1.2u + (vtop - 0.35)/slope + 237n
 let ta = tpass - 25n
 let tb = tpass + 25n
 meas tran vrn_half avg v(xcore.vrn) from=$&ta to=$&tb
-meas tran vrn_end avg v(xcore.vrn) from=2.2u to=2.3u
-meas tran vrn_max max v(xcore.vrn) from=1.6u to=2.3u
-meas tran vrn_min min v(xcore.vrn) from=1.6u to=2.3u
+meas tran vrn_end avg v(xcore.vrn) from=1.8u to=1.9u
+meas tran vrn_max max v(xcore.vrn) from=1.2u to=1.9u
+meas tran vrn_min min v(xcore.vrn) from=1.2u to=1.9u
 set q_vsup = "$&vsup"
 set q_vrp = "$&vrp_tap"
 set q_vrn = "$&vrn_tap"
@@ -114,14 +132,25 @@ let vh = $q_vsup/2
 set vhs = "$&vh"
 let vrp_tap = $q_vrp
 let vrn_tap = $q_vrn
-let xlo = vector(4)*0 - 24m
-let xhi = vector(4)*0 + 24m
+let xlo = vector(4)*0 - 19.96875m
+let xhi = vector(4)*0 + 4.03125m
+let xlo[0] = -4.03125m
+let xhi[0] = 19.96875m
+let xlo[1] = -4.03125m
+let xhi[1] = 19.96875m
+let left = vector(4)*0 + 8
+let wide = vector(4)*0
 let blo = vector(4)*0
 let bhi = vector(4)*0
 let got_lo = vector(4)*0
 let got_hi = vector(4)*0
+let td = vector(4)*0 - 1
+let tapx = vector(4)*0
 let n = 0
-while n lt 9
+while n lt 17
+  if vecmax(left) lt 0.5
+    break
+  end
   let xm = (xlo + xhi)/2
   let xm1 = xm[0]
   let xm2 = xm[1]
@@ -133,8 +162,8 @@ while n lt 9
   alterparam x3 = $&xm3
   alterparam x4 = $&xm4
   reset
-  tran 0.5n 1.08u
-  meas tran tc when v(clk)=$vhs rise=13
+  tran 0.5n 0.58u 0 5n
+  meas tran tc when v(clk)=$vhs rise=3
   let te = tc
   meas tran lv1 find v(atb) at=$&te
   meas tran tp1 find v(xcore.vrn) at=$&te
@@ -161,6 +190,40 @@ while n lt 9
   let u2 = q2 gt $vhs
   let u3 = q3 gt $vhs
   let u4 = q4 lt $vhs
+  * decision delay at the next edge where the crossing did not trip at its own: lo falls after
+  * crossing 1, hi rises after 2, hi falls after 3, lo rises after 4
+  let dl1 = -1
+  let dl2 = -1
+  let dl3 = -1
+  let dl4 = -1
+  if u1 lt 0.5
+    let ta = tc + 50n
+    let tb = ta + 25n
+    let tout = 0
+    meas tran tout when v(lo)=$vhs fall=1 from=$&ta to=$&tb
+    let dl1 = tout - ta
+  end
+  if u2 lt 0.5
+    let ta = tc + 200n
+    let tb = ta + 25n
+    let tout = 0
+    meas tran tout when v(hi)=$vhs rise=1 from=$&ta to=$&tb
+    let dl2 = tout - ta
+  end
+  if u3 gt 0.5
+    let ta = tc + 300n
+    let tb = ta + 25n
+    let tout = 0
+    meas tran tout when v(hi)=$vhs fall=1 from=$&ta to=$&tb
+    let dl3 = tout - ta
+  end
+  if u4 gt 0.5
+    let ta = tc + 450n
+    let tb = ta + 25n
+    let tout = 0
+    meas tran tout when v(lo)=$vhs rise=1 from=$&ta to=$&tb
+    let dl4 = tout - ta
+  end
   set l1 = "$&lv1"
   set l2 = "$&lv2"
   set l3 = "$&lv3"
@@ -173,49 +236,77 @@ while n lt 9
   set u2 = "$&u2"
   set u3 = "$&u3"
   set u4 = "$&u4"
+  set dl1 = "$&dl1"
+  set dl2 = "$&dl2"
+  set dl3 = "$&dl3"
+  set dl4 = "$&dl4"
   setplot const
-  if $u1
-    let xhi[0] = xm[0]
-    let bhi[0] = $l1
-    let got_hi[0] = 1
-  else
-    let xlo[0] = xm[0]
-    let blo[0] = $l1
-    let got_lo[0] = 1
-  end
-  if $u2
-    let xhi[1] = xm[1]
-    let bhi[1] = $l2
-    let got_hi[1] = 1
-  else
-    let xlo[1] = xm[1]
-    let blo[1] = $l2
-    let got_lo[1] = 1
-  end
-  if $u3
-    let xhi[2] = xm[2]
-    let bhi[2] = $l3
-    let got_hi[2] = 1
-  else
-    let xlo[2] = xm[2]
-    let blo[2] = $l3
-    let got_lo[2] = 1
-  end
-  if $u4
-    let xhi[3] = xm[3]
-    let bhi[3] = $l4
-    let got_hi[3] = 1
-  else
-    let xlo[3] = xm[3]
-    let blo[3] = $l4
-    let got_lo[3] = 1
+  let lv = vector(4)
+  let lv[0] = $l1
+  let lv[1] = $l2
+  let lv[2] = $l3
+  let lv[3] = $l4
+  let tap = vector(4)
+  let tap[0] = $m1
+  let tap[1] = $m2
+  let tap[2] = $m3
+  let tap[3] = $m4
+  let up = vector(4)
+  let up[0] = $u1
+  let up[1] = $u2
+  let up[2] = $u3
+  let up[3] = $u4
+  let dd = vector(4)
+  let dd[0] = $dl1
+  let dd[1] = $dl2
+  let dd[2] = $dl3
+  let dd[3] = $dl4
+  let i = 0
+  while i lt 4
+    if dd[i] gt 0
+      let td[i] = dd[i]
+    end
+    if left[i] gt 0.5
+      if up[i] gt 0.5
+        let xhi[i] = xm[i]
+        let bhi[i] = lv[i]
+        let got_hi[i] = 1
+      else
+        let xlo[i] = xm[i]
+        let blo[i] = lv[i]
+        let got_lo[i] = 1
+      end
+      let tapx[i] = tap[i]
+      let left[i] = left[i] - 1
+      * a crossing that saw one side only: search again around the bracket's end, once
+      if left[i] lt 0.5
+        if wide[i] lt 0.5
+          if got_hi[i] lt 0.5
+            let xlo[i] = xhi[i] - 24m
+            let xhi[i] = xhi[i] + 24m
+            let left[i] = 9
+            let wide[i] = 1
+            let got_lo[i] = 0
+          else
+            if got_lo[i] lt 0.5
+              let xhi[i] = xlo[i] + 24m
+              let xlo[i] = xlo[i] - 24m
+              let left[i] = 9
+              let wide[i] = 1
+              let got_hi[i] = 0
+            end
+          end
+        end
+      end
+    end
+    let i = i + 1
   end
   let n = n + 1
 end
-
 * ---- figures: each trip is the mean of the closest levels on either side
 let ok = got_lo[0] and got_lo[1] and got_lo[2] and got_lo[3]
 let ok = ok and got_hi[0] and got_hi[1] and got_hi[2] and got_hi[3]
+let ok = ok and (vecmin(td) gt 0)
 if ok
   let trip = (blo + bhi)/2
   let resolution_mv = 1000*vecmax(bhi - blo)
@@ -237,10 +328,16 @@ if ok
   let taps[1] = vrp_tap
   let taps[2] = vrp_tap
   let err_edge_mv = 1000*vecmax(abs(trip - taps))
-  let vrn_move_rise_mv = ($m1 - vrn_tap)*1000
-  let vrp_move_rise_mv = ($m2 - vrp_tap)*1000
-  let vrp_move_fall_mv = ($m3 - vrp_tap)*1000
-  let vrn_move_fall_mv = ($m4 - vrn_tap)*1000
+  let vrn_move_rise_mv = (tapx[0] - vrn_tap)*1000
+  let vrp_move_rise_mv = (tapx[1] - vrp_tap)*1000
+  let vrp_move_fall_mv = (tapx[2] - vrp_tap)*1000
+  let vrn_move_fall_mv = (tapx[3] - vrn_tap)*1000
+  let tdec_lo_fall_ns = td[0]*1e9
+  let tdec_hi_rise_ns = td[1]*1e9
+  let tdec_hi_fall_ns = td[2]*1e9
+  let tdec_lo_rise_ns = td[3]*1e9
+  let tdec_hi_ns = (tdec_hi_rise_ns + tdec_hi_fall_ns)/2
+  let tdec_lo_ns = (tdec_lo_rise_ns + tdec_lo_fall_ns)/2
   echo "vrp_tap_v = $&vrp_tap"
   echo "vrn_tap_v = $&vrn_tap"
   echo "trip_hi_rise_v = $&trip_hi_rise_v"
@@ -253,6 +350,12 @@ if ok
   echo "err_lo_mv = $&err_lo_mv"
   echo "lag_hi_ns = $&lag_hi_ns"
   echo "lag_lo_ns = $&lag_lo_ns"
+  echo "tdec_hi_rise_ns = $&tdec_hi_rise_ns"
+  echo "tdec_hi_fall_ns = $&tdec_hi_fall_ns"
+  echo "tdec_lo_rise_ns = $&tdec_lo_rise_ns"
+  echo "tdec_lo_fall_ns = $&tdec_lo_fall_ns"
+  echo "tdec_hi_ns = $&tdec_hi_ns"
+  echo "tdec_lo_ns = $&tdec_lo_ns"
   echo "err_edge_mv = $&err_edge_mv"
   echo "resolution_mv = $&resolution_mv"
   echo "vrp_move_rise_mv = $&vrp_move_rise_mv"
@@ -265,7 +368,7 @@ if ok
   echo "vrn_residual_mv = $q_nr"
   echo "err_mv = $&err_mv"
 else
-  echo "cmp_thr: a trip lies outside +-24 mV of its nominal tap"
+  echo "cmp_thr: a trip lies outside its searched brackets, or a decision delay was not found"
 end
 .endc
 .end

@@ -1,139 +1,88 @@
 FUJIM triangle loops: OTA loop in its integrator (AC), midpoint servo in transient
-* Every bias pin is fed by its own fujim_bias (vcm from 0.5 V through 30 kohm with the ladder's
-* 2 pF); tclk and fast come through kit cells, the bus switch closes through a kit buffer.
+* One fujim_tri_core with its own fujim_bias, multiplexer, bus buffer, bus switch and 10 pF bus,
+* vcm from 0.5 V through 30 kohm with the ladder's 2 pF, tclk, clk and fast through kit cells.
+* The deck holds this one instance only and sets it up for each run through parameters, since
+* a step's cost grows faster than the circuit: with the AC instance and three duties beside
+* their twins in one transient (seven instances) a step cost 6.6 times what it costs for one.
+* Configuration resistors are 1 mohm closed or 1 Tohm open for a whole run, never switched in one.
 *
-* OTA loop, in AC from a constant supply, with the multiplexer selecting the triangle (sel = 0:
-* out loaded by the multiplexer, the buffer and the 10 pF bus) and then the ramp (sel = 1: out
-* loaded by the open multiplexer only), tclk low. The loop is broken at DC only at the
-* OTA's inverting gate with Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2); a 1 GH
-* inductor from out to sum closes the integrator at DC only. The switched-capacitor Io has no
-* operating point in an AC analysis, so this instance takes the push current from its bias's
-* ib_hi output (vcm/R, within the R C spread of Io).
+* OTA loop (duty = 0), in AC from a constant supply with the clocks stopped, the multiplexer
+* selecting the triangle (sel = 0: out loaded by the multiplexer, the buffer and the 10 pF bus)
+* and then the ramp (sel = 1: out loaded by the open multiplexer only). The loop is broken at DC
+* only at the OTA's inverting gate with Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti
+* + 2); a 1 GH inductor from out to sum closes the integrator at DC only. The switched-capacitor
+* Io has no operating point in an AC analysis, so the push current comes from the bias's ib_hi
+* output here (vcm/R, within the R C spread of Io).
 *
-* Servo, three transient instances with the triangle running at 50 %, 45 % and 55 % tclk duty,
-* from a supply ramp with no initial condition, fast high for the first 10 us, each beside a
-* twin without tones. The tones enter where every servo transconductor takes its reference:
-* vr = vcm + six 2 mV tones from 16 us (odd multiples of 55.6 kHz, 56-611 kHz). The
-* transconductors see sm - vr, so with X the held midpoint less its twin's (which removes the
-* servo's own settling and the sampled ripple, tens of times the tones) and U the tones, the
-* loop gain is T = X/(U - X), from Hann-windowed DFTs over 16-34 us of both signals less their
-* means (whole periods of every tone, two bins apart); crossover and phase interpolated in log f.
-* The servo instances drive the multiplexer into 0.1 pF, the buffer's input (the buffer itself
-* loads the AC instance). The servo's correction current and its share of the range come from
-* ammeters in the integral path's two output drains.
-vdd vdd 0 pwl(0 0 1u {vdd})
-vcms vcms 0 pwl(0 0 1u 0.5)
+* Servo (duty = 50, 45 and 55 % of tclk), two transients at each duty from a supply ramp with no
+* initial condition and fast high for the first 10 us (SETTLE): the twin without tones, then the
+* same circuit with tones. The tones enter where every servo transconductor takes its
+* reference: vr = vcm + six 2 mV tones from 11.5 us, once the fast boost has faded (fib's 0.5 us
+* fade from 10 us), odd multiples of 55.6 kHz (56-611 kHz). The transconductors see sm - vr, so
+* with X the held midpoint less the twin's (which removes the servo's own settling and the
+* sampled ripple, tens of times the tones) and U the tones, the loop gain is T = X/(U - X), from
+* Hann-windowed DFTs over 11.5-29.5 us of both signals less their means (whole periods of every
+* tone, two bins apart); crossover and phase interpolated in log f. Both runs share the time grid
+* up to the tones and their clock breakpoints after, and a twin run beside the instance in one
+* transient read the same held midpoint within 12 uV (0.4 uV at the tones' bins). Io, the
+* triangle, the held midpoint during acquisition and the servo's correction current and share
+* of its range (ammeters in the integral path's two output drains) come from the twin, 13-16 us.
+.param duty=0 ta=0 t0=11.5e-6 fb=55.5556e3
+.param on={min(duty, 1)} rshut=1e-3 ropen=1e12
+.func tones(x) {ta*(sin(2*pi*fb*x) + sin(6*pi*fb*x) + sin(10*pi*fb*x) + sin(14*pi*fb*x) + sin(18*pi*fb*x) + sin(22*pi*fb*x))}
+
+* supply, vcm and the clocks: ramps and running clocks in the servo runs, constant and stopped
+* in the AC runs
+vdd vdd 0 pwl(0 {vdd*(1 - on)} 1u {vdd})
+vcms vcms 0 pwl(0 {0.5*(1 - on)} 1u 0.5)
 rcm vcms vcm 30k
 ccm vcm 0 2p
-vck cks 0 pulse(0 {vdd} 1.01u 1n 1n 24n 50n)
+vck cks 0 pulse(0 {vdd*on} 1.01u 1n 1n 24n 50n)
 rck cks cka 100
 Xck cka 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+* tclk at 27/256 of clk, 1 ns edges, 100 ohm, through the macro's clkbuf_2
+vtk tks 0 pulse(0 {vdd*on} 1.013u 1n 1n {max(duty, 1)*4.7407e-9 - 1e-9} 474.07n)
+rtk tks tka 100
+Xtk tka 0 0 vdd vdd tclk sky130_fd_sc_hd__clkbuf_2
+vfs fs 0 pwl(0 {vdd*on} 10u {vdd*on} 10.001u 0)
+rfs fs fa 100
+Xfs fa 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
+* bus switch enable, and the multiplexer's select (altered in the AC runs)
 vhi hs 0 {vdd}
 rhi hs ha 100
 Xhi ha 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
 Xlo ha 0 0 vdd vdd lo sky130_fd_sc_hd__inv_2
-* the AC instances run from a constant supply, the transient ones from the ramp
-vda vda 0 {vdd}
-vcmas vcmas 0 0.5
-rcma vcmas vcma 30k
-ccma vcma 0 2p
-vhia hsa 0 {vdd}
-rhia hsa haa 100
-Xhia haa 0 0 vda vda hia sky130_fd_sc_hd__buf_2
-Xloa haa 0 0 vda vda loa sky130_fd_sc_hd__inv_2
+vsel sels 0 0
+rsel sels sela 100
+Xsel sela 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 vrmp rmps 0 0.46
 rrmp rmps rmp 1k
-vtl tl 0 0
 
-* ---- OTA loop, AC ----
-* one instance; its multiplexer's select comes through a kit buffer from vsels, altered between
-* the two states (sel = 0: out loaded by the multiplexer, the buffer and the bus; sel = 1: out
-* loaded by the open multiplexer only)
-vsels sels 0 0
-rsels sels sela 100
-Xsela sela 0 0 vda vda sel1 sky130_fd_sc_hd__buf_2
-Xb1 vda 0 vcma tl vda ibo1 ibb1 ihi1 ilo1 iio1 fujim_bias
-Xo1 vda 0 loa vcma ihi1 ibo1 loa out1 sum1 inn1 sm1 sm1 vcma sum1 sum1 fujim_tri_core
-Xm1 vda 0 out1 rmp sel1 bin1 fujim_mux
-Xf1 vda 0 bin1 bout1 atb1 ibb1 fujim_buf
-Xg1 bout1 atb1 hia loa vda 0 fujim_tgate
-cb1 atb1 0 10p
-L1 out1 sum1 1G
-Vv1 inn1 sum1 dc 0 ac 1
-Ii1 0 sum1 dc 0 ac 0
+* bias: io to the core in the servo runs, ib_hi to the core in the AC runs and to its diode load
+* in the servo runs
+Xb vdd 0 vcm clk vdd ibo ibb ihi ilo io fujim_bias
+vio io iom 0
+rio iom ioc {on*rshut + (1 - on)*ropen}
+rih ihi ioc {on*ropen + (1 - on)*rshut}
+rhd ihi ihd {on*rshut + (1 - on)*ropen}
+XDh ihd ihd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDl ilo ilo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- servo, transient, three duties ----
-* tclk at 27/256 of clk, 1 ns edges, 100 ohm, through the macro's clkbuf_2
-vt50 ts50 0 pulse(0 {vdd} 1.013u 1n 1n 236.035n 474.07n)
-vt45 ts45 0 pulse(0 {vdd} 1.013u 1n 1n 212.33n 474.07n)
-vt55 ts55 0 pulse(0 {vdd} 1.013u 1n 1n 259.74n 474.07n)
-rt50 ts50 ta50 100
-rt45 ts45 ta45 100
-rt55 ts55 ta55 100
-Xt50 ta50 0 0 vdd vdd tclk50 sky130_fd_sc_hd__clkbuf_2
-Xt45 ta45 0 0 vdd vdd tclk45 sky130_fd_sc_hd__clkbuf_2
-Xt55 ta55 0 0 vdd vdd tclk55 sky130_fd_sc_hd__clkbuf_2
-vfs fs 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
-rfs fs fa 100
-Xfs fa 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
-.param ta=2e-3 t0=16e-6 fb=55.5556e3
-.func tones(x) {ta*(sin(2*pi*fb*x) + sin(6*pi*fb*x) + sin(10*pi*fb*x) + sin(14*pi*fb*x) + sin(18*pi*fb*x) + sin(22*pi*fb*x))}
-Xbs vdd 0 vcm clk vdd ibos ibbs ihis ilos ios fujim_bias
-XDhs ihis ihis vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDls ilos ilos vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vio ios2 ios 0
-Xs vdd 0 tclk50 vcm ios2 ibos fast out sum sum sm sm vr svp svn fujim_tri_core
-Bs vr vcm v = time > t0 ? tones(time-t0) : 0
+* core, with the OTA loop's breaks: a wire in the servo runs, and the DC-only inductor open there
+Xs vdd 0 tclk vcm ioc ibo fast out sum inn sm sm vr svp svn fujim_tri_core
+Bs vr vcm v = time > t0 ? tones(time - t0) : 0
 vsp svp sum 0
 vsn sum svn 0
-Xms vdd 0 out rmp lo bin fujim_mux
-cbs bin 0 0.1p
-XDbs ibbs ibbs vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbs45 vdd 0 vcm clk vdd ibos45 ibbs45 ihis45 ilos45 ios45 fujim_bias
-XDhs45 ihis45 ihis45 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDls45 ilos45 ilos45 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs45 vdd 0 tclk45 vcm ios45 ibos45 fast out45 sum45 sum45 sm45 sm45 vr45 svp45 svn45 fujim_tri_core
-Bs45 vr45 vcm v = time > t0 ? tones(time-t0) : 0
-vsp45 svp45 sum45 0
-vsn45 sum45 svn45 0
-Xms45 vdd 0 out45 rmp lo bin45 fujim_mux
-cbs45 bin45 0 0.1p
-XDbs45 ibbs45 ibbs45 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbs55 vdd 0 vcm clk vdd ibos55 ibbs55 ihis55 ilos55 ios55 fujim_bias
-XDhs55 ihis55 ihis55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDls55 ilos55 ilos55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs55 vdd 0 tclk55 vcm ios55 ibos55 fast out55 sum55 sum55 sm55 sm55 vr55 svp55 svn55 fujim_tri_core
-Bs55 vr55 vcm v = time > t0 ? tones(time-t0) : 0
-vsp55 svp55 sum55 0
-vsn55 sum55 svn55 0
-Xms55 vdd 0 out55 rmp lo bin55 fujim_mux
-cbs55 bin55 0 0.1p
-XDbs55 ibbs55 ibbs55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vv inn sum dc 0 ac 1
+Ii 0 sum dc 0 ac 0
+L1 out lx {on*1e-9 + (1 - on)*1e9}
+rl lx sum {on*ropen + (1 - on)*rshut}
 
-* twin50: the same circuit at the same duty without tones, whose held midpoint is subtracted
-Xbt50 vdd 0 vcm clk vdd ibot50 ibbt50 ihit50 ilot50 iot50 fujim_bias
-XDht50 ihit50 ihit50 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDlt50 ilot50 ilot50 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xst50 vdd 0 tclk50 vcm iot50 ibot50 fast outt50 sumt50 sumt50 smt50 smt50 vcm sumt50 sumt50 fujim_tri_core
-Xmst50 vdd 0 outt50 rmp lo bint50 fujim_mux
-cbst50 bint50 0 0.1p
-XDbt50 ibbt50 ibbt50 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* twin45: the same circuit at the same duty without tones, whose held midpoint is subtracted
-Xbt45 vdd 0 vcm clk vdd ibot45 ibbt45 ihit45 ilot45 iot45 fujim_bias
-XDht45 ihit45 ihit45 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDlt45 ilot45 ilot45 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xst45 vdd 0 tclk45 vcm iot45 ibot45 fast outt45 sumt45 sumt45 smt45 smt45 vcm sumt45 sumt45 fujim_tri_core
-Xmst45 vdd 0 outt45 rmp lo bint45 fujim_mux
-cbst45 bint45 0 0.1p
-XDbt45 ibbt45 ibbt45 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* twin55: the same circuit at the same duty without tones, whose held midpoint is subtracted
-Xbt55 vdd 0 vcm clk vdd ibot55 ibbt55 ihit55 ilot55 iot55 fujim_bias
-XDht55 ihit55 ihit55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDlt55 ilot55 ilot55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xst55 vdd 0 tclk55 vcm iot55 ibot55 fast outt55 sumt55 sumt55 smt55 smt55 vcm sumt55 sumt55 fujim_tri_core
-Xmst55 vdd 0 outt55 rmp lo bint55 fujim_mux
-cbst55 bint55 0 0.1p
-XDbt55 ibbt55 ibbt55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bus path
+Xm vdd 0 out rmp sel bin fujim_mux
+Xf vdd 0 bin bout atb ibb fujim_buf
+Xg bout atb hi lo vdd 0 fujim_tgate
+cbus atb 0 10p
 
 .include ip/fujim_tri.spice
 .include ip/fujim_mux.spice
@@ -143,17 +92,19 @@ XDbt55 ibbt55 ibbt55 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.1
 * ---- OTA loop ----
 op
 * branch currents of the OTA at rest (instance 1): pair side and cascode leg, means of the two
-let ota_pair_ua = 1e6*(@m.xo1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xo1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id])/2
-let ota_leg_ua = 1e6*(@m.xo1.xota.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xo1.xota.xm6.msky130_fd_pr__nfet_01v8[id])/2
+let ota_pair_ua = 1e6*(@m.xs.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xs.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id])/2
+let ota_leg_ua = 1e6*(@m.xs.xota.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xs.xota.xm6.msky130_fd_pr__nfet_01v8[id])/2
 echo "ota_pair_ua = $&ota_pair_ua"
 echo "ota_leg_ua = $&ota_leg_ua"
+set opair = "$&ota_pair_ua"
+set oleg = "$&ota_leg_ua"
 * sel = 0
 ac dec 40 1e3 2e9
-let tv = -v(sum1)/v(inn1)
-alter vv1 acmag=0
-alter ii1 acmag=1
+let tv = -v(sum)/v(inn)
+alter vv acmag=0
+alter ii acmag=1
 ac dec 40 1e3 2e9
-let ia = -i(vv1)
+let ia = -i(vv)
 let ti = (1 - ia)/ia
 let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tm = mag(tl)
@@ -169,15 +120,15 @@ let fmhz = fo/1e6
 echo "ota_pm_sel0_deg = $&pm"
 echo "ota_fc_mhz_sel0 = $&fmhz"
 * sel = 1
-alter vsels dc = 1.7
-alter vv1 acmag=1
-alter ii1 acmag=0
+alter vsel dc = 1.7
+alter vv acmag=1
+alter ii acmag=0
 ac dec 40 1e3 2e9
-let tv = -v(sum1)/v(inn1)
-alter vv1 acmag=0
-alter ii1 acmag=1
+let tv = -v(sum)/v(inn)
+alter vv acmag=0
+alter ii acmag=1
 ac dec 40 1e3 2e9
-let ia = -i(vv1)
+let ia = -i(vv)
 let ti = (1 - ia)/ia
 let tl = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let tm = mag(tl)
@@ -198,73 +149,51 @@ if ac4.pm  lt  pmw
 end
 echo "ota_pm_deg = $&pmw"
 
-* ---- servo loops ----
-* the DC-only inductors of the AC instances stall a transient: made small (those instances idle)
-alter l1 1e-6
-save v(out) v(sm) v(vr) v(bin) v(sm45) v(vr45) v(sm55) v(vr55) v(smt50) v(smt45) v(smt55) i(vsp) i(vsn) i(vsp45) i(vsn45) i(vsp55) i(vsn55) i(vio) v(vcm)
-tran 2n 34u 0 4n
-* Io, and the OTA's branches against it
-meas tran iio avg i(vio) from=13u to=16u
-let io_ua = abs(iio)*1e6
-let opair = op1.ota_pair_ua
-let oleg = op1.ota_leg_ua
-let ota_branch_io = opair/io_ua
-if oleg  lt  opair
-  let ota_branch_io = oleg/io_ua
-end
-echo "io_ua = $&io_ua"
-echo "ota_branch_io = $&ota_branch_io"
-* triangle at out and at the bus, tone-free window
-meas tran omax max v(out) from=13u to=16u
-meas tran omin min v(out) from=13u to=16u
-meas tran bmax max v(bin) from=13u to=16u
-meas tran bmin min v(bin) from=13u to=16u
-let tri_va_v = (omax - omin)/2
-let tri_vx_v = (omax + omin)/2
-let mux_va_v = (bmax - bmin)/2
-echo "tri_va_v = $&tri_va_v"
-echo "tri_vx_v = $&tri_vx_v"
-echo "mux_va_v = $&mux_va_v"
-* held midpoint during acquisition: mean over one microsecond at each time, against the last
-meas tran smf avg v(sm) from=14u to=16u
-foreach tq 4 6 8 10 12
-  let tq0 = $tq*1e-6
-  let tq1 = tq0 + 1e-6
-  meas tran smq avg v(sm) from=$&tq0 to=$&tq1
-  let dmv = 1e3*(smq - smf)
-  echo "sm_err_mv_at_$tq = $&dmv"
-end
-* servo current: the integral path's two drains into sum, over 15-20 us
-linearize v(sm) v(vr) v(sm45) v(vr45) v(sm55) v(vr55) v(smt50) v(smt45) v(smt55) v(vcm) i(vsp) i(vsn) i(vsp45) i(vsn45) i(vsp55) i(vsn55)
-let tt0 = time - 16e-6
-let w = ((time  ge  16e-6)  and  (time  lt  34e-6))*(1 - cos(2*pi*(time - 16e-6)/18e-6))/2
-let wq = (time  ge  13e-6)  and  (time  lt  16e-6)
-let fb = 55.5556e3
-compose fr values 1 3 5 7 9 11
-let fr = fr*fb
-let worst = 180
-let nreg = 0
+* ---- servo loops: at each duty the twin, then the same circuit with tones ----
+set worst = 180
+set nreg = 0
 foreach case 50 45 55
+  alterparam duty = $case
+  alterparam ta = 0
+  reset
+  save sm out bin vio#branch vsp#branch vsn#branch
+  tran 2n 29.5u 0 4n
   if $case = 50
-    let xv = v(sm) - v(smt50)
-    let cv = v(vr) - v(vcm)
-    let ip = i(vsp)
-    let in = i(vsn)
+    * Io, and the OTA's branches against it
+    meas tran iio avg i(vio) from=13u to=16u
+    let io_ua = abs(iio)*1e6
+    let opair = $opair
+    let oleg = $oleg
+    let ota_branch_io = opair/io_ua
+    if oleg  lt  opair
+      let ota_branch_io = oleg/io_ua
+    end
+    echo "io_ua = $&io_ua"
+    echo "ota_branch_io = $&ota_branch_io"
+    * triangle at out and at the bus
+    meas tran omax max v(out) from=13u to=16u
+    meas tran omin min v(out) from=13u to=16u
+    meas tran bmax max v(bin) from=13u to=16u
+    meas tran bmin min v(bin) from=13u to=16u
+    let tri_va_v = (omax - omin)/2
+    let tri_vx_v = (omax + omin)/2
+    let mux_va_v = (bmax - bmin)/2
+    echo "tri_va_v = $&tri_va_v"
+    echo "tri_vx_v = $&tri_vx_v"
+    echo "mux_va_v = $&mux_va_v"
+    * held midpoint during acquisition: mean over one microsecond at each time, against the last
+    meas tran smf avg v(sm) from=14u to=16u
+    foreach tq 4 6 8 10 12
+      let tq0 = $tq*1e-6
+      let tq1 = tq0 + 1e-6
+      meas tran smq avg v(sm) from=$&tq0 to=$&tq1
+      let dmv = 1e3*(smq - smf)
+      echo "sm_err_mv_at_$tq = $&dmv"
+    end
   end
-  if $case = 45
-    let xv = v(sm45) - v(smt45)
-    let cv = v(vr45) - v(vcm)
-    let ip = i(vsp45)
-    let in = i(vsn45)
-  end
-  if $case = 55
-    let xv = v(sm55) - v(smt55)
-    let cv = v(vr55) - v(vcm)
-    let ip = i(vsp55)
-    let in = i(vsn55)
-  end
-  let ipm = mean(ip*wq)/mean(wq)
-  let inm = mean(in*wq)/mean(wq)
+  * servo current: the integral path's two drains into sum
+  meas tran ipm avg i(vsp) from=13u to=16u
+  meas tran inm avg i(vsn) from=13u to=16u
   let share = ipm/(ipm + inm)
   let corr_na = 1e9*(ipm - inm)
   if $case = 50
@@ -274,8 +203,24 @@ foreach case 50 45 55
     echo "servo_share_duty$case = $&share"
     echo "servo_corr_na_duty$case = $&corr_na"
   end
+  set share = "$&share"
+  linearize v(sm)
+  set twin = $curplot
+  alterparam ta = 2e-3
+  reset
+  save sm vr vcm
+  tran 2n 29.5u 0 4n
+  linearize v(sm) v(vr) v(vcm)
+  let tt0 = time - 11.5e-6
+  let w = ((time  ge  11.5e-6)  and  (time  lt  29.5e-6))*(1 - cos(2*pi*(time - 11.5e-6)/18e-6))/2
+  let fb = 55.5556e3
+  compose fr values 1 3 5 7 9 11
+  let fr = fr*fb
+  let xv = v(sm) - {$twin}.v(sm)
+  let cv = v(vr) - v(vcm)
+  let share = $share
   * remove each signal's mean over the window (its DC would leak into the lowest tone's bin)
-  let w0 = (time  ge  16e-6)  and  (time  lt  34e-6)
+  let w0 = (time  ge  11.5e-6)  and  (time  lt  29.5e-6)
   let nw = mean(w0)
   let xm0 = mean(xv*w0)/nw
   let cm0 = mean(cv*w0)/nw
@@ -347,23 +292,23 @@ foreach case 50 45 55
   end
   if found  gt  0.5
     let fck = fcs/1e3
+    echo "servo_pm_deg_duty$case = $&pms"
     if $case = 50
-      echo "servo_pm_deg_duty50 = $&pms"
       echo "servo_fc_khz = $&fck"
     else
-      echo "servo_pm_deg_duty$case = $&pms"
       echo "servo_fc_khz_duty$case = $&fck"
     end
-    if pms  lt  worst
-      let worst = pms
+    if pms  lt  $worst
+      set worst = "$&pms"
     end
-    let nreg = nreg + 1
+    let nreg = $nreg + 1
+    set nreg = "$&nreg"
   else
     echo "servo loop at duty $case: no margin"
   end
 end
-if nreg  gt  2.5
-  echo "servo_pm_deg = $&worst"
+if $nreg  gt  2.5
+  echo "servo_pm_deg = $worst"
 end
 .endc
 .end

@@ -1,6 +1,7 @@
-"""Applies each slip below to a copy of the project and runs the tests, which must fail on every one.
+"""Applies each slip below to a copy of the project and runs the tests, which must fail on every
+one except the listed misses.
 
-    python3 tests/mutants.py      (make mutants; outside CI, about a minute)
+    python3 tests/mutants.py      (make mutants; outside CI, about four minutes)
 """
 import os
 import shutil
@@ -10,9 +11,18 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# Slips that the tests are known to let through, kept as listed misses: over a whole step of
+# sampling phase, one shift of every sample by the lag changes only which samples sit at the
+# ends of the counting window, which no synthetic case here resolves.
+MISSES = {"the high comparator's lag left out of the bound"}
+
 MUTANTS = [
     ("phase sweep removed", "fujim/top_post.py",
-     "for d in np.linspace(0.0, step, 41)[:-1]:", "for d in []:"),
+     "for d in np.arange(0.0, step, PHASE_GRID_S):", "for d in []:"),
+    ("trip pinned to the block run without the runs' counts", "fujim/top_post.py",
+     "pinned = pinned and lo - TRIP_SLACK <= thr <= hi + TRIP_SLACK", "pinned = True"),
+    ("the high comparator's lag left out of the bound", "fujim/top_post.py",
+     "a_hi = np.interp(ts + d - lag_hi, t, atb)", "a_hi = np.interp(ts + d, t, atb)"),
     ("VA worst from the self-test only", "fujim/top_post.py",
      'max(r1["va_err_worst"], r2["va_err_worst"])', 'r1["va_err_worst"]'),
     ("VA worst from the ramp only", "fujim/top_post.py",
@@ -57,9 +67,10 @@ def main():
             r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "tests",
                                 "--ignore=tests/mutants.py"], cwd=copy, capture_output=True, text=True)
             caught = r.returncode != 0
-            survived += not caught
-            print("%-8s %s" % ("caught" if caught else "SURVIVED", name))
-    print("%d of %d mutants survived" % (survived, len(MUTANTS)))
+            listed = name in MISSES
+            survived += not caught and not listed
+            print("%-8s %s" % ("caught" if caught else "MISS" if listed else "SURVIVED", name))
+    print("%d of %d mutants survived outside the listed misses (%d listed)" % (survived, len(MUTANTS), len(MISSES)))
     return 1 if survived else 0
 
 
