@@ -25,7 +25,7 @@ layout: build/gds/fujim_core.gds
 build/gds/fujim_core.gds: layout/fujim_core.py
 	$(PYTHON) layout/fujim_core.py $@
 
-# the whole monitor at one corner (make sim CORNER=ss_cold): about 9 minutes
+# the whole monitor at one corner (make sim CORNER=ss_cold): the top bench, about 50 minutes here
 sim: rtl layout
 	$(PYTHON) -m fujim.sim --corner $(CORNER)
 
@@ -38,8 +38,17 @@ budget:
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
+# the configurations side by side (the core's short runs fill the cores that the long benches'
+# last runs leave idle), each into its own log, printed in turn when all have ended
 signoff: rtl layout
-	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/logs; for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c (started $$(date -u +%H:%M:%S), log build/logs/$$n.log)"; \
+	  ( signoff run $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & \
+	done; wait; status=0; for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/logs/$$n.log; \
+	  rc=$$(cat build/logs/$$n.rc 2>/dev/null || echo 1); echo "== signoff run $$c exited $$rc"; \
+	  [ "$$rc" = 0 ] || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
@@ -70,6 +79,17 @@ mismatch: rtl layout
 
 clean:
 	rm -rf build
+
+# outside CI: the servo's planted slip (the hold capacitor ten times too large) in a copy, through
+# tri_loop at tt; tri_servo_pm must go unmeasured or under 45 deg (output in build/fault_servo.log)
+.PHONY: fault-servo
+fault-servo:
+	rm -rf build/fault_servo && mkdir -p build/fault_servo/copy
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/fault_servo/copy
+	cd build/fault_servo/copy && patch -p1 < tests/faults/servo_hold_cap_tenfold.patch
+	cd build/fault_servo/copy && $(MAKE) rtl layout >/dev/null && \
+	  signoff sim signoff/fujim.toml tri_loop --corner tt -j 1 --out build/run 2>&1 | tee ../../fault_servo.log
+	@grep -E '^row tri_servo_pm' build/fault_servo.log
 
 # outside CI: the model's 4096-sample record at tt, VX swept (the model_sweep bench); its VA and
 # VX errors against VX go to build/model_sweep.csv

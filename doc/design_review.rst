@@ -2,15 +2,17 @@ FUJIM design-review table
 =========================
 
 The plan was reviewed twice before design work, and the first cut of the whole circuit once
-after its first complete sign-off run. Each finding is listed below with its failing case, its
-severity, what was done about it, and the test or run that covers it. R1 to R12 and the minor
-findings come from the review of the plan, C1 to C5 from the second review of the plan, and F1
-to F13 from the review of the first cut. Figures of the runs named here are in the FUJIM run
+after its first complete sign-off run, and once more after the corners were closed and the
+comparator core was drawn. Each finding is listed below with its failing case, its severity,
+what was done about it, and the test or run that covers it. R1 to R12 and the minor findings
+come from the review of the plan, C1 to C5 from the second review of the plan, F1 to F13 from
+the review of the first cut, and F14 to F23 with the third review's minor findings from the
+review of the closed corners and the drawn core. Figures of the runs named here are in the FUJIM run
 record, and design failures met on the way are in FUJIM design failures. The figures quoted for
 F1 to F6 and F8 come from its section "Mismatch-hardened servo and sampling windows,
 2026-12-24 (night)" (tri_loop on the schematic; the top bench and the mismatch samples on the
 extracted comparator core, every other block on its schematic), whose rows the CI job of
-2026-12-25 repeated to the printed digit (section "CI job, 2026-12-25"); F4's start-up times
+2026-12-25 repeated to the printed digit (section "CI job, 2026-12-25 (early morning)"); F4's start-up times
 come from that CI job at the corners and from section "Crossings" at the crossings (bias
 benches on the schematic).
 
@@ -29,8 +31,9 @@ benches on the schematic).
      - serious
      - Rz in series with the integrating capacitor, the OTA biased constant-gm from
        res_high_po so that Rz tracks 1/Gm, vcm decoupled on the ladder.
-     - top prints ``step_mv`` at the bus at every corner; the model's corner-step parameter
-       is pending (``model``).
+     - top prints ``step_mv`` at the bus at every corner; the model's corner jumps
+       (``tri_jump_peak``, ``tri_jump_trough``) come from the model's triangle deck at each
+       corner, and the buffer's planted fault moves them.
    * - R2
      - A NAND latch after a p-input StrongARM forces hi = lo = 1 during every reset.
      - serious
@@ -72,7 +75,7 @@ benches on the schematic).
      - model_match could fail on quantization alone.
      - serious
      - Superseded by C4: both sides report their own 256-count VA at the same sampling phase.
-     - Pending (``model``).
+     - top ``va_diff_pct`` at every corner (row model_match).
    * - R9
      - The typical VA budget was over 2 % (quantization is 1.31 % near 0.25 V, not 1.05 %).
      - serious
@@ -93,7 +96,8 @@ benches on the schematic).
    * - R12
      - The run table did not fit CI's 30 minutes.
      - serious
-     - Circuit faults aim at short benches, the model uses the self-test path only.
+     - Circuit faults aim at short benches; one whole-circuit run a corner serves the main
+       figures and the model's comparison (F23).
      - The time of a top run and of each CI run in the run record.
    * - minor 1
      - An nfet follower in the bias needs more gate than a 5T OTA gives at ss_cold.
@@ -136,8 +140,10 @@ benches on the schematic).
        comparator's error.
      - serious
      - va_diff_pct compares the VAs that each side reports from its own comparator decisions,
-       the 256-count results at the same sampling phase.
-     - Pending (``model``).
+       the 256-count results at the same sampling phase: the model (model/) runs the
+       sequencer's own RTL on the top bench's stimulus, with parameters from block runs at the
+       same corner, never from the whole-circuit run.
+     - top ``va_diff_pct`` at every corner (row model_match); tests/test_topbench.py.
    * - C5
      - A start given during SETTLE could be lost.
      - serious
@@ -161,7 +167,8 @@ benches on the schematic).
        times the 140 to 160 kHz crossover); a twin without tones is subtracted (design
        failure 43). Once the integral path's fast boost was mended (failures 44 and 47), met at
        the four corners with 45, 50 and 55 % duty: 52.6 deg worst (ss_cold).
-     - tri_loop ``servo_pm_deg`` (row tri_servo_pm) and the planted servo fault.
+     - tri_loop ``servo_pm_deg`` (row tri_servo_pm) and the planted servo fault, run outside
+       CI by ``make fault-servo``.
    * - F3
      - The servo ran out of range at the slow corners (it had to give 0.22 to 0.25 Io).
      - serious
@@ -183,8 +190,9 @@ benches on the schematic).
    * - F6
      - The integrator rang once the multiplexer selected the ramp.
      - serious
-     - 1 pF on the OTA's own output and Rz at about 1/Gm (failure 38): 64 to 66 deg in both
-       multiplexer states at tt, ss_cold and ss_hot, 61 deg at ff_hot.
+     - A capacitor on the OTA's own output and Rz at about 1/Gm (failure 38): 1 pF gave 64 to
+       66 deg in both multiplexer states at tt, ss_cold and ss_hot, 61 deg at ff_hot; 2 pF
+       since failure 57 (75.3 deg at tt).
      - tri_loop ``ota_pm_deg`` in both states (row tri_ota_pm).
    * - F7
      - cmp_thr found thresholds with the bus nearly still, while in operation each crossing
@@ -231,3 +239,129 @@ benches on the schematic).
      - serious
      - One table (this one) and one documents folder, doc/.
      - This document.
+   * - F14
+     - The main figure took each comparator's trip as the smallest offset that reproduces its
+       count; a count pins a trip only within about 2 mV. Trip levels that both runs allow gave
+       2.05 % at tt against the printed 1.44 %, every allowed trip up to 2.68 %.
+     - serious
+     - top_post bounds each run over one equivalent-time phase step with each comparator's
+       trip pinned by the cmp_thr block run where the run's own counts allow it, or else over
+       every trip level the counts allow; the trips found and the taps are printed beside the
+       figures.
+       The top bench in the run record's midday section: 1.67 / 1.61 / 1.49 / 1.37 % at
+       tt / ss_cold / ss_hot / ff_hot, and 2.35 / 2.85 / 1.49 / 2.00 % over every trip the
+       counts allow.
+     - tests/test_top_post.py (a 2.5 mV offset that the smallest-offset rule under-reports; a
+       block trip the counts exclude is not used; the bound over every allowed trip is not
+       below the pinned one); ``make mutants`` (the phase sweep removed, the trip pinned
+       without the counts; the high comparator's lag left out of the bound survives and is
+       listed as a miss); top ``va_err_pct``, ``va_err_allowed_pct``, ``thr_hi_v``,
+       ``thr_lo_v`` at every corner.
+   * - F15
+     - The estimate used the taps' simulated means: a ladder with VR+ at 0.665 V passed.
+     - serious
+     - The estimate uses the window a user has, VR+ = 0.65 V and VR- = 0.35 V, so that the
+       ladder's and the reference's errors are in the figure; the taps are printed.
+     - tests/test_top_post.py (a tap 15 mV high fails the VA row); top ``vrp_v`` and ``vrm_v``
+       at every corner.
+   * - F16
+     - Untrimmed offsets take the VA error past 3 % at the slow corners; the ramp path's
+       rounding already cost +1.2 % there.
+     - serious
+     - At the cause: the 1 pF moved off the buffer's input onto the OTA's output, 2 pF
+       (design failure 57): the bound at tt 2.12 to 1.68 %, at ss_cold 2.57 to 2.23 %
+       (scratch runs, whole circuit). fujim/budget.py holds the random terms (the comparator
+       window about 0.77 % of VA a sigma, the ladder's units about 0.9 % each) and the 2 pF
+       taps. The low preamp's pair is unchanged. The mismatch run at all four corners and the
+       datasheet's VA error over mismatch are pending (``mismatch_corners``, ``datasheet``).
+     - tests/test_budget.py (random terms); top ``va_err_pct`` at every corner;
+       ``make mismatch``.
+   * - F17
+     - The extraction doubled the preamp pairs' drain area (hi 100 um2 against 52.2 drawn),
+       from end dummies shorted onto d1 and d2.
+     - serious
+     - End dummies on their own diffusion, gate, source and drain tied to the n-well ring's
+       rail (design failures 49 and 50): the summed drain areas in the extraction equal the
+       drawn ones, hi d1 and d2 46.40 um2, lo 29.00 um2.
+     - signoff/fujim_core.toml (DRC, LVS, extraction) and the layout's scratch run in the run
+       record; the own centroid and dummy check is pending (``layout_centroid``).
+   * - F18
+     - The drawn core narrowed the window by 0.6 mV (static trips -0.31 and +0.29 mV from the
+       schematic's at tt).
+     - serious
+     - Matched nets routed as mirror images (design failure 51): extracted against schematic
+       at tt, high 0.649463 against 0.649502 V (-0.04 mV), low 0.349678 against 0.349678 V
+       (0.00 mV).
+     - cmp_tdec and cmp_thr on the extracted core in the top's block run; the layout's scratch
+       run in the run record.
+   * - F19
+     - A pair with its fingers split west and east passes DRC and LVS; no check reads the
+       common centroid.
+     - serious
+     - Pending: the own check of each pair's gate centroids and end dummies, and the layout
+       fault that breaks a centroid, are the next parts of the layout.
+     - ``layout_centroid`` in the pending list.
+   * - F20
+     - The comparators' bias follows the switched-capacitor loop's restart after a stopped
+       clock.
+     - serious
+     - Pending: the bias bench with a clock gap is not built.
+     - ``bias_restart`` in the pending list.
+   * - F21
+     - The estimator read a count file cut inside its last number, and a window in mV.
+     - serious
+     - Pending.
+     - ``estimator_input`` in the pending list.
+   * - F22
+     - 28 of 57 mutations of the sequencer, the main job and the post-processing survived.
+     - serious
+     - In part: top_post's cases above, and mutants for the trip pinning and the lag (the lag
+       survives, a listed miss). The sequencer's cases belong to the logic bench, and
+       ``make sim``'s exit codes are not mended.
+     - ``make mutants``; ``logic``, ``sim_exit`` in the pending list.
+   * - F23
+     - make test took 72 to 78 minutes without the model.
+     - serious
+     - One whole-circuit run a corner, in the top command bench, serves the main figures and
+       the model's comparison; cmp_thr brackets each crossing by its lag and starts one
+       crossing before the period it reads (177 to 88 s a sample, trips within 0.09 mV);
+       tri_loop holds one instance set up by parameters for each run (19 to 6.6 minutes at
+       tt); the servo fault goes through the shorter tri_loop.
+       Not met: make test is still over an hour on this machine (the CI job of 2026-12-25,
+       midday, spent 5040 s in the spec phase, its top benches timing out at 60 minutes). The
+       servo's fault now runs outside CI (``make fault-servo``), the circuit fault in CI is aimed
+       at bus_switch, and the configurations run side by side.
+     - The CI job's time in the run record; ``ci_time`` in the pending list.
+   * - third review, minor 1
+     - The budget asked for 10 pF taps, the ladder has 2 pF, and held no ladder mismatch term.
+     - minor
+     - fujim/budget.py takes the taps as drawn, 2 pF, and the ladder units' mismatch.
+     - tests/test_budget.py.
+   * - third review, minor 2
+     - The preamp's bandwidth on the extracted core was 47.9 MHz at tt against the 50 MHz aim.
+     - minor
+     - With the drain areas as drawn (F17) it is 51.4 MHz (high) and 53.3 MHz (low) at tt
+       (the layout's scratch run).
+     - The layout's scratch run in the run record.
+   * - third review, minor 3
+     - buf_ac judged the phase margin at 0.5 V only, without the comparators on atb.
+     - minor
+     - Pending.
+     - ``buf_ac_range`` in the pending list.
+   * - third review, minor 4
+     - The logic's supply returns through the preamp's rings, with no guard between the
+       StrongARM and the preamp.
+     - minor
+     - None yet: a C-only extraction can't show it; the rings are kept as drawn.
+     - Not covered.
+   * - third review, minor 5
+     - 22.5 % of the core's box is empty.
+     - minor
+     - None: the core is 176.33 x 93.28 um after the dummies moved onto their own diffusion;
+       the area has no row in the specification.
+     - Not covered.
+   * - third review, minor 6
+     - layout/fujim_core.py is more than a short script for one core.
+     - minor
+     - Pending: its rewrite belongs with the centroid check.
+     - ``layout_centroid`` in the pending list.

@@ -404,6 +404,10 @@ def triangle_parameters(values, deck="model_tri"):
     return p
 
 
+# the smallest lag the ramp's fit gives, 1 ps: far below the self-test's 0.2 ns phase step
+LOG_TAU_FLOOR = math.log(1e-3)
+
+
 def ramp_parameters(values, tri, deck="model_ramp"):
     """The ramp path's lag and offset and the bus's slew rates from model_ramp's figures, given
     the multiplexer's and the buffer's from the triangle."""
@@ -444,16 +448,21 @@ def ramp_parameters(values, tri, deck="model_ramp"):
             got += [t_lo, t_hi, t_fhi, crossing(times, bus, lo, False, t_fhi)]
         return np.array(got)
 
-    tau, offset = 1.0, 0.0
-    for _ in range(30):
+    # Gauss-Newton in ln(tau): a lag is positive, and once the ramp's own lag is a few ps (the
+    # 1 kohm source into the multiplexer's input alone) a step in tau itself overshoots below 0
+    log_tau, offset = 0.0, 0.0
+    for _ in range(40):
+        tau = math.exp(log_tau)
         r = crossings(tau, offset) - measured
-        d_tau = (crossings(tau + 1e-3, offset) - measured - r) / 1e-3
+        d_log = (crossings(tau * math.exp(1e-3), offset) - measured - r) / 1e-3
         d_off = (crossings(tau, offset + 1e-5) - measured - r) / 1e-5
-        jac = np.column_stack([d_tau, d_off])
+        jac = np.column_stack([d_log, d_off])
         step, *_ = np.linalg.lstsq(jac, -r, rcond=None)
-        tau, offset = tau + step[0], offset + step[1]
-        if abs(step[0]) < 1e-6 and abs(step[1]) < 1e-9:
+        step[0] = max(-2.0, min(2.0, step[0]))
+        log_tau, offset = max(LOG_TAU_FLOOR, log_tau + step[0]), offset + step[1]
+        if abs(step[0]) * math.exp(log_tau) < 1e-6 and abs(step[1]) < 1e-9:
             break
+    tau = math.exp(log_tau)
     # a crossing missed by half the self-test's equivalent-time step could move a count
     residual = float(np.max(np.abs(crossings(tau, offset) - measured)))
     if not 0.0 < tau < 50.0 or residual > 0.9:

@@ -118,6 +118,18 @@ def test_ramp_parameters_recover_a_known_ramp_path():
     assert p["buf_slew_fall"] == pytest.approx(k["slew_fall"], rel=1e-6)
 
 
+def test_ramp_without_a_lag_of_its_own_fits_at_the_floor():
+    # the ramp's path lags no more than the multiplexer and buffer that the triangle measured
+    # (the slow cold corner since the buffer's input capacitor went): a fit in tau itself went
+    # below zero and diverged
+    k = dict(KNOWN_RAMP, ramp_tau=1e-6)
+    tri = dict(mux_tau=k["mux_tau"], buf_tau=k["buf_tau"], buf_offset=k["buf_offset"])
+    p = model.ramp_parameters(ramp_figures(k), tri)
+    assert p["ramp_tau"] == pytest.approx(1e-3, abs=1e-9)
+    assert p["ramp_offset"] == pytest.approx(k["ramp_offset"], abs=2e-5)
+    assert p["_measured"]["ramp_fit_miss_ns"] < 0.05
+
+
 def test_ramp_whose_bus_did_not_settle_fails():
     f = ramp_figures()
     f["step_high"] = 0.70

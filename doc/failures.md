@@ -319,3 +319,12 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     gave 1.68 / 2.23 / 1.49 / 1.26 % at tt / ss_cold / ss_hot / ff_hot (from 2.12 and 2.57 %
     at tt and ss_cold), the corner step 1.7 / 1.1 / -0.6 / 1.3 mV, and tri_loop's OTA margin
     73.6 deg at ff_hot.
+58. **The model's ramp fit diverged at ss_cold.** With the 1 pF gone from the buffer's input
+    (failure 57) the ramp's own lag through its 1 kohm source is a few ps, and at ss_cold the
+    ramp's crossings lag no more than the multiplexer's and the buffer's lags from the triangle
+    deck predict. The Gauss-Newton fit in tau stepped below zero, its exponentials overflowed,
+    and the top bench at ss_cold gave no model parameters (CI job of 2026-12-25, midday). Fix:
+    the fit works in ln(tau), with its steps bounded and tau no smaller than 1 ps; on the CI
+    job's ss_cold block runs it gives 1 ps with a worst miss of 0.085 ns, and the tt, ss_hot
+    and ff_hot fits are unchanged (0.051, 0.126, 0.126 ns). tests/test_model.py holds a ramp
+    path of no lag of its own, which the old fit fails.

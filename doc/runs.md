@@ -6,7 +6,180 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
-## CI job, 2026-12-25
+## CI job, 2026-12-25 (midday), and the top bench's time
+
+`.ci/run` on a clean clone of commit 48d9d0a (CI=true, an empty HOME), from 11:48 UTC, on a
+machine that had restarted since the morning's runs. pytest: 105 passed in 16.9 s. The spec
+phase of `signoff run signoff/fujim.toml` took 5040 s and ended in errors: the top bench had
+not finished after its 60 minutes at any corner (each whole-circuit ngspice run had used about
+52 CPU-minutes by then), so va_err_tt, va_err, vx_err, function_tt, function, idd and
+model_match have no figure from it. At ss_cold the model's ramp fit had also diverged (design
+failure 58). The job was stopped at 13:29 in the faults phase (the servo fault's four tri_loop
+runs); fujim_core.toml did not run. Every other row was measured (the job's
+build/signoff/fujim/spec/values.csv):
+
+| row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| cmp_threshold, worst of 12 samples (mV) | 4.15 | 4.06 | 4.46 | 4.89 |
+| cmp_decision (ns) | 2.12 | 5.61 | 2.42 | 1.24 |
+| buf_ugb (MHz) | 86.0 | 90.3 | 58.9 | 80.7 |
+| buf_pm (deg) | 66.4 | 72.6 | 67.7 | 58.7 |
+| buf_follow (mV) | | 1.04 | | |
+| bus_switch_r (ohm) | 15.8 | 28.5 | 33.9 | 14.4 |
+| tri_ota_pm (deg) | 75.3 | 76.5 | 76.6 | 73.6 |
+| tri_servo_pm (deg) | 53.1 | 51.4 | 62.9 | 53.7 |
+| bias_pm (deg) | 62.4 | 68.9 | 66.1 | 57.4 |
+| bias_startup (us) | 1.93 | 2.92 | 3.12 | 1.47 |
+| model_4096, stretch (%) | 0.509 | | | |
+
+Wall times of single runs in that job, from each run folder's first and last file (the job ran
+up to 16 simulations at once on the 8 cores: four top benches with their block runs beside
+cmp_thr's samples): cmp_thr 370 to 470 s a sample at tt (88 s in the morning's runs, five or six
+side by side), tri_loop 1371 s at tt (396 s in the morning), cmp_tdec 361 s, bias_loop 427 s,
+model_sweep 732 s. The 48 cmp_thr samples held four of the eight slots for 57 minutes.
+
+The whole circuit's cost, from scratch copies of the tt top deck of that job stopped at 8 us
+(`ngspice -b`, one thread, `rusage all`), four side by side with other runs:
+
+| variant | time points | CPU s |
+|---|---|---|
+| as in the bench (ngspice's trtol cut to 1 by the XSPICE bridges, steps at most 0.5 ns) | 36455 | 518 |
+| steps at most 1 ns | 30158 | 487 |
+| `set xtrtol=7` (the default trtol kept) | 22282 | 334 |
+| `set xtrtol=7`, steps at most 2 ns | 11764 | 243 |
+
+About 72 % of the time is the devices' load, 14 % the factorisation. The same deck to 3 us took
+90 s alone and 136 to 148 s each with eight copies side by side: the cores slow one another by
+about half again. The whole top bench with `set xtrtol=7` at tt (signoff sim, 38 min) gave a
+midpoint spread of 8.25 mV during the count against 1.38 mV with the bench as it is, counts
+51 / 45 against 50 / 47, and a VA error of 3.78 %, with neither comparator's trip allowed by the
+block run: the looser step control changes the servo's sampled midpoint, so the whole circuit
+keeps trtol at 1.
+With `set xtrtol=2` the whole bench at tt took 46 min 31 s against 49 min 31 s as it is (each
+beside five or six other runs): VA error 1.673 % as before, but a midpoint spread of 2.08 mV and
+counts 49 / 48; with 3, 42 min 15 s, 2.29 %, 2.35 mV, 49 / 48 and the high trip outside what the
+block run allows. Neither saves enough to be worth a whole circuit that reads differently.
+
+Changes made for CI's time: the configurations run side by side (the core's short runs fill
+the cores that the long benches' last runs leave idle); the circuit fault that sign-off
+reruns at every corner is aimed at bus_switch (a second a corner) and the servo's fault runs
+outside CI (`make fault-servo`); the top bench's time-out is 100 minutes.
+`make fault-servo` (the servo's slip in a copy, tri_loop at tt): tri_servo_pm not measured
+under the fault, no servo_pm_deg printed ("not a regulating loop"), 17 min 19 s.
+
+The top bench on that job's commit with the model's ramp fit of failure 58, in a scratch copy,
+`signoff sim signoff/fujim.toml top --corner C -j 1`, tt first and the three other corners
+side by side with two more top runs (comparator core extracted, every other block on its
+schematic), 48 to 51 minutes each:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| va_err_pct (the bound) | 1.673 | 1.611 | 1.490 | 1.369 |
+| va_err_allowed_pct (every trip the counts allow) | 2.351 | 2.850 | 1.490 | 1.997 |
+| trips pinned by the block run, high / low | yes / yes | yes / yes | no / yes | yes / yes |
+| trip offsets from the taps, self-test, high / low (mV) | +0.38 / +0.03 | +0.33 / +0.17 | +1.51 / +0.05 | +0.20 / -0.24 |
+| vx_err_mv | 1.968 | 3.168 | 2.217 | 2.347 |
+| function | 1 | 1 | 1 | 1 |
+| counts N1 / N2, self-test | 50 / 47 | 49 / 42 | 48 / 50 | 49 / 52 |
+| mid_spread_mv | 1.38 | 1.44 | 1.47 | 1.60 |
+| step_mv | 1.67 | 1.13 | -0.62 | 1.30 |
+| idd (mA) | 1.198 | 1.037 | 1.070 | 1.410 |
+| va_diff_pct (row model_match) | 0.633 | 0 | 0 | 0.599 |
+| taps vrp / vrn (V) | 0.64949 / 0.34970 | 0.64953 / 0.34974 | 0.64961 / 0.34977 | 0.64947 / 0.34969 |
+
+At ss_hot the high comparator's block-run trip (0.65000 V) lies outside what the run's counts
+allow, so its figure is the worst over every trip they allow. The tt run repeats the morning's
+figures to the printed digit.
+
+## Benches made shorter, and the top command bench, 2026-12-25 (late morning)
+
+On commit 7153fcc's circuit (failure 57's triangle: no capacitor on the buffer's input, 2 pF on
+the OTA's output; the comparator core as drawn after failure 51), each run
+`signoff sim signoff/fujim.toml BENCH --corner tt -j 1` in its own folder, five to six runs
+side by side on the 8 cores, comparator core extracted, every other block on its schematic.
+Times are wall-clock, each run one thread.
+
+cmp_thr, the new deck (each crossing bracketed by its known lag, one crossing before the period
+it reads) against the deck of commit 6a78460 on the same circuit, the kit's fixed seeds:
+
+| figure | sample 1, old deck | sample 1, new deck | sample 2, old deck | sample 2, new deck |
+|---|---|---|---|---|
+| trip_hi_rise_v | 0.656676 | 0.656666 | 0.655492 | 0.655483 |
+| trip_hi_fall_v | 0.644462 | 0.644472 | 0.642833 | 0.642842 |
+| trip_lo_rise_v | 0.355498 | 0.355582 | 0.354225 | 0.354311 |
+| trip_lo_fall_v | 0.343388 | 0.343404 | 0.341862 | 0.341862 |
+| lag_hi_ns / lag_lo_ns | 2.895 / 2.870 | 2.890 / 2.887 | 3.001 / 2.930 | 2.996 / 2.951 |
+| err_mv | 1.062 | 1.057 | 1.254 | 1.214 |
+
+Every trip agrees within 0.09 mV (the search's resolution is 0.094 mV). The old deck took
+5 min 54 s for the two samples (177 s a sample), the new one 17 min 42 s for all 12 (88 s a
+sample): cmp_threshold at tt 4.15 mV worst (sample 8), 0.77 to 4.15 mV over the 12 samples;
+the new deck also prints the decision delay of an ordinary decision, tdec_hi_ns 1.06 to 1.11
+and tdec_lo_ns 1.06 to 1.11 over the samples.
+
+tri_loop, the new deck (one instance set up by parameters for each run, the twin in a run of
+its own, tones from 11.5 us) against the deck of commit 6a78460, at tt:
+
+| figure | old deck | new deck |
+|---|---|---|
+| ota_pm_deg | 75.30 | 75.30 |
+| io_ua / ota_branch_io | 8.253 / 3.089 | 8.252 / 3.089 |
+| tri_va_v / tri_vx_v | 0.2464 / 0.5002 | 0.2454 / 0.5006 |
+| servo_pm at 50 / 45 / 55 % duty (deg) | 54.11 / 54.17 / 55.03 | 53.10 / 53.80 / 54.07 |
+| servo crossover at 50 % (kHz) | 141.3 | 142.3 |
+| servo_share at 50 % | 0.494 | 0.499 |
+| wall time | 19 min 2 s | 6 min 36 s |
+
+The new deck reads the servo's margin 0.4 to 1.0 deg lower, with its tones from 11.5 us
+rather than 16 us, while the midpoint still moves by a few tenths of a mV. The servo fault
+(tests/faults/servo_hold_cap_tenfold.patch applied to a copy) through the new deck at tt:
+every duty "not a regulating loop" (loop gain 1.6 to 1.9 at the lowest tone), no
+servo_pm_deg printed, row tri_servo_pm not measured, as with the old deck; 7 min 4 s.
+
+top, the command bench (the model's block runs beside the whole circuit, then the model), at
+tt, 17 min 46 s (21 CPU-minutes): va_err_pct 1.673 (the ramp; the self-test 1.123), the worst
+over every trip level each run's counts allow 2.351 %, both comparators pinned by the block
+run (thr_hi 0.649866 V, thr_lo 0.349727 V, offsets from the taps +0.38 and +0.03 mV),
+vx_err_mv 1.968, function 1, step_mv 1.67, mid_spread_mv 1.38, idd 1.198 mA; counts 50 / 47
+(self-test) and 22 / 67 (ramp), the model's 53 / 45 and 22 / 67: va_diff_pct 0.633 (the
+self-test; 0 for the ramp). The block runs took 92 s (cmp_thr), 123 s (model_tri) and 20 s
+(model_ramp) of CPU. A first launch of this run without build/rtl/fujim_seq.vvp ran its 17
+minutes and then failed, as it should, on ngspice's "Unable to open input file".
+
+model_sweep at tt, 4 min 13 s: va_err_pct 0.509 (worst at VX 0.592 V) against model_4096's
+stretch limit of 0.5 %, vx_err_mv 1.31 (worst at VX 0.409 V), 186 sweep points.
+
+## Scratch runs of the ramp path, the drawn core and the model, 2026-12-25 (morning)
+
+Made before the machine restarted; their folders were lost with it, and the figures here are
+those written down when each run ended. The whole circuit, schematic but for the comparator
+core as drawn before failure 51, through the top post-processing of commit 1c541aa (the bound
+with the trips pinned by cmp_thr's nominal run):
+
+| circuit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 1 pF on the buffer's input, 1 pF on the OTA's output: va_err bound (%) | 2.12 | 2.57 | | |
+| the buffer's input capacitor removed, the OTA's raised to 2 pF: va_err bound (%) | 1.68 | 2.23 | 1.49 | 1.26 |
+| the same: step_mv | 1.7 | 1.1 | -0.6 | 1.3 |
+
+With the buffer's input capacitor removed alone the triangle's corner step at the bus was
+13 mV at tt. tri_loop (deck of commit 6a78460) with 2 pF on the OTA's output at ff_hot:
+ota_pm_deg 73.6, servo_pm_deg 54.95. The drawn core after failure 51 (the layout's own runs,
+signoff/fujim_core.toml and cmp_tdec on the extracted and the schematic core): static trips at
+tt 0.649463 and 0.349678 V extracted against 0.649502 and 0.349678 V schematic; summed drain
+areas in the extraction equal to the drawn ones (hi d1 and d2 46.40 um2, lo 29.00 um2);
+core_decision 2.116 / 5.615 / 2.421 / 1.242 ns at tt / ss_cold / ss_hot / ff_hot; preamp
+bandwidth at tt 51.4 MHz (high) and 53.3 MHz (low); the core's box 176.33 x 93.28 um.
+
+The model (on the circuit before failure 57): va_diff at tt -0.63 % (self-test) and +0.61 %
+(ramp) as signed differences, at ss_cold +0.61 % and 0.00 % with a decision delay standing in
+for cmp_thr's; model_sweep at tt 0.67 % (worst at VX 0.591 V), vx 1.11 mV. The buffer's planted
+fault (tests/faults/buf_miller_cap_on_gate.patch): buf_pm 44.4 / 46.8 / 45.9 / 41.0 deg against
+66.4 / 72.6 / 67.7 / 58.7 clean, and the model's parameters moved under it at tt: the
+triangle's corner jump at the peak 5.2 to 11.9 mV and at the trough 8.3 to 15.8 mV, the ramp
+path's lag 1.09 to 1.26 ns, model_sweep's VA error 0.67 to 1.61 %.
+
+## CI job, 2026-12-25 (early morning)
 
 `.ci/run` on a clean clone of commit 5163600 (CI=true, an empty HOME), from 02:09 to 03:27
 UTC; `make test took 4659 s`, exit 0. pytest: 56 passed. The comparator core is the one
