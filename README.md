@@ -94,9 +94,9 @@ PATH; `.ci/run` installs the rest):
 `make sim` shows the sequencer's progress as the simulation runs (the top bench took 48 to 51
 minutes a corner on this machine beside five other runs; run record, midday section) and then prints the monitor's own result: the counts N1 and N2, VA and
 VX, Go or NoGo, and their errors against the bus's extremes; it exits 0 when the run worked.
-The run's record is under build/signoff/fujim.sim.top/. `make test` takes over an hour and a
-half on the 8 cores of this machine (the CI job of 2026-12-25, midday, spent 5040 s in its
-first configuration's spec phase alone); the time stands on signoff/pending. `make crossings` and
+The run's record is under build/signoff/fujim.sim.top/. `make test` takes 71 minutes on the 8
+cores of this machine (4263 s in the CI job of 2026-12-25, afternoon), over the hour it should
+fit; the time stands on signoff/pending. `make crossings` and
 `make mismatch` are the longer runs made outside CI (build/crossings.log, build/mismatch.log).
 
 `make model-sweep` runs the model alone over 4096 samples at a triangle clock of 433/4096 of

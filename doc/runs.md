@@ -6,6 +6,23 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
+## CI job, 2026-12-25 (afternoon)
+
+`.ci/run` on a clean clone of commit a30b557 (CI=true, an empty HOME), from 14:40 to 15:52 UTC,
+exit 0: `make test took 4263 s` (71 minutes; 514 CPU-minutes in all), over the hour that the
+pending list's ci_time row holds. pytest: 106 passed. The two configurations ran side by side.
+
+`signoff run signoff/fujim_core.toml`: SIGNOFF PASS (pex, lvs, drc, spec 2 of 2 in 495 s, the
+layout fault caught), fujim_core.area_um2 16448. `signoff run signoff/fujim.toml`: SIGNOFF OPEN,
+spec 17 of 22 items passed in 4203 s, the five failed items being the logic's and the flow's
+rows on signoff/pending; faults PASS, 2 of 2 (bus_switch's width slip and the buffer's Miller
+slip), 35 s. Every figure of the whole circuit equals the scratch runs of the midday section
+below to the printed digit (va_err 1.673 / 1.610 / 1.490 / 1.369 %, vx_err 1.968 / 3.168 /
+2.217 / 2.346 mV, function 1 at each corner, idd 1.198 mA, model_match 0.633 / 0 / 0 / 0.599 %
+at tt / ss_cold / ss_hot / ff_hot), and every other row equals that section's CI job's
+(model_4096, a stretch row, 0.509 %). The top benches took 54 to 59 minutes a corner, under
+their 100-minute time-out.
+
 ## CI job, 2026-12-25 (midday), and the top bench's time
 
 `.ci/run` on a clean clone of commit 48d9d0a (CI=true, an empty HOME), from 11:48 UTC, on a
