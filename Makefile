@@ -8,10 +8,10 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CROSSINGS := ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc ff_hot_lowv
 CROSSING_BENCHES := bias_start bias_loop tri_loop buf_ac bus_switch cmp_tdec cmp_thr
-JOBS ?= 4
+JOBS ?= 2
 CROSSINGS_LOG ?= build/crossings.log
 
-.PHONY: all rtl layout sim test pytest signoff budget stim mutants crossings mismatch clean
+.PHONY: all rtl layout layout-check sim test pytest signoff budget stim mutants crossings mismatch clean
 all: rtl layout
 
 rtl: build/rtl/fujim_seq.vvp
@@ -24,6 +24,10 @@ layout: build/gds/fujim_core.gds
 
 build/gds/fujim_core.gds: layout/fujim_core.py
 	$(PYTHON) layout/fujim_core.py $@
+
+# the input pairs' gate centroids and end dummies on the drawn core
+layout-check: layout
+	$(PYTHON) layout/check_core.py build/gds/fujim_core.gds
 
 # the whole monitor at one corner (make sim CORNER=ss_cold): the top bench, about 50 minutes here
 sim: rtl layout
@@ -50,7 +54,7 @@ signoff: rtl layout
 	  [ "$$rc" = 0 ] || status=1; \
 	done; exit $$status
 
-test: pytest signoff
+test: pytest layout-check signoff
 
 # outside CI: every slip in tests/mutants.py must fail the tests
 mutants:
@@ -67,15 +71,18 @@ crossings: rtl layout
 	done; wait; for c in $(CROSSINGS); do cat build/crossings/$$c.log; done > $(CROSSINGS_LOG); \
 	grep -E '^(==|row)' $(CROSSINGS_LOG)
 
-# outside CI: the whole monitor over four fixed-seed mismatch samples at tt and at ff_hot, both
-# corners side by side with $(JOBS) threads each; output in build/mismatch.log
+# outside CI: the whole monitor over four fixed-seed mismatch samples at each corner, the corners
+# side by side with $(JOBS) threads each; each sample's VA and VX errors, failures too, go to
+# build/mismatch.csv, signoff's output to build/mismatch.log
+MISMATCH_CORNERS := tt ss_cold ss_hot ff_hot
 mismatch: rtl layout
-	@mkdir -p build/mismatch; for c in tt ff_hot; do \
+	@rm -rf build/mismatch; mkdir -p build/mismatch; for c in $(MISMATCH_CORNERS); do \
 	  ( echo "== signoff sim signoff/fujim.toml top --corner $$c --samples 4"; \
 	    signoff sim signoff/fujim.toml top --corner $$c --samples 4 -j $(JOBS) --out build/mismatch/$$c 2>&1 ) \
 	    > build/mismatch/$$c.log & \
-	done; wait; cat build/mismatch/tt.log build/mismatch/ff_hot.log > build/mismatch.log; \
-	grep -E '^(==|row|top)' build/mismatch.log
+	done; wait; for c in $(MISMATCH_CORNERS); do cat build/mismatch/$$c.log; done > build/mismatch.log; \
+	grep -E '^(==|row|top)' build/mismatch.log; \
+	$(PYTHON) -m fujim.mismatch build/mismatch build/mismatch.csv
 
 clean:
 	rm -rf build

@@ -43,11 +43,8 @@ cw_vcm vcm 0 8f
 xcore vdd 0 vref clk atb ib_hi ib_lo hi lo vcm fujim_core
 xsh hi 0 0 vdd vdd hi_seq sky130_fd_sc_hd__buf_1
 xsl lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
-* the bias runs as after its start-up (see the file)
-.include benches/bias_preroll.inc
 .control
-save v(atb) v(hi) v(lo) v(clk) v(vdd) v(xcore.vrp) v(xcore.vrn) v(xcore.xchi.sq) v(xcore.xchi.sqb) v(xcore.xclo.sq) v(xcore.xclo.sqb) v(xbias.xcore.gc) v(xbias.x2) v(xbias.xcore.ga) v(vcm)
-source benches/bias_preroll.ngs
+save v(atb) v(hi) v(lo) v(clk) v(vdd) v(xcore.vrp) v(xcore.vrn) v(xcore.xchi.sq) v(xcore.xchi.sqb) v(xcore.xclo.sq) v(xcore.xclo.sqb) v(vcm)
 * search state lives in the const plot, which every transient's plot can see
 setplot const
 * hi: bracket vrp -+ 20 mV (the nominal tap; the measured tap is printed beside it)

@@ -40,9 +40,8 @@ vdd vdd 0 {vdd}
 .param vtop={0.65+ext} vbot={0.35-ext}
 .csparam slope={slope} vtop={vtop}
 
-* quiet at 0.5 V to tq, up past vrp and hold, down past vrn and hold (trial = 0); the bias
-* pre-roll sees the step up at 1 us, the quiet run at 0.6 us
-.param tq=1u
+* quiet at 0.5 V to tq, up past vrp and hold, down past vrn and hold (trial = 0)
+.param tq=0.6u
 .param tup={tq+(vtop-0.5)/slope}
 .param tdn={tq+0.6u+(vtop-vbot)/slope}
 vrec atbs n_atb pwl(0 {(1-trial)*0.5} {tq} {(1-trial)*0.5} {tup} {(1-trial)*vtop} {tq+0.6u} {(1-trial)*vtop}
@@ -60,11 +59,9 @@ ratb atbs atb 100
 catb atb 0 10p
 vrefs vrefs 0 1.2
 rref vrefs vref 100
-* the core's clock stands still during the bias pre-roll (ckc = 0)
-.param ckc=1
 vclk clks 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 rclk clks clka 50
-vclkc clkcs 0 pulse(0 {vdd*ckc} 25n 1n 1n 24n 50n)
+vclkc clkcs 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 rclkc clkcs clkca 50
 xcb clkca 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xcbb clka 0 0 vdd vdd clk_bias sky130_fd_sc_hd__clkbuf_2
@@ -81,16 +78,9 @@ xlio io io vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58
 cw_ib_hi ib_hi 0 5f
 cw_ib_lo ib_lo 0 5f
 cw_vcm vcm 0 8f
-* the bias runs as after its start-up (see the file)
-.include benches/bias_preroll.inc
 
 .control
-save v(atb) v(hi) v(lo) v(clk) v(xcore.vrp) v(xcore.vrn) v(vdd) v(xbias.xcore.gc) v(xbias.x2) v(xbias.xcore.ga) v(vcm)
-alterparam ckc = 0
-source benches/bias_preroll.ngs
-alterparam ckc = 1
-alterparam tq = 0.6u
-reset
+save v(atb) v(hi) v(lo) v(clk) v(xcore.vrp) v(xcore.vrn) v(vdd) v(vcm)
 
 * ---- quiet taps and their recovery
 tran 0.5n 1.9u 0 5n

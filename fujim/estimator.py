@@ -8,13 +8,15 @@ N1 counts samples above VR+, N2 samples below VR-.  Only a waveform that crosses
 left for two unknowns and no estimate is made.
 
 A count file holds one line of five fields, names optional:  n n1 n2 vrp vrn
-(e.g. "n=256 n1=51 n2=51 vrp=0.65 vrn=0.35" or "256 51 51 0.65 0.35").  '#' starts a comment.
+(e.g. "n=256 n1=51 n2=51 vrp=0.65 vrn=0.35" or "256 51 51 0.65 0.35"), ended by a newline.
+'#' starts a comment.  The window must lie inside the monitor's supply (0 to 1.89 V).
 
     python3 -m fujim.estimator COUNTFILE      prints "va = ..." and "vx = ..."
 """
 import sys
 
 FIELDS = ("n", "n1", "n2", "vrp", "vrn")
+VDD_MAX = 1.89
 
 
 class CountError(ValueError):
@@ -51,6 +53,7 @@ def parse_counts(text):
     lines = [ln for ln in lines if ln]
     if len(lines) != 1:
         raise CountError("a count file holds one line of five fields, found %d lines" % len(lines))
+
     tokens = lines[0].replace(",", " ").split()
     if len(tokens) != len(FIELDS):
         raise CountError("expected %d fields (%s), found %d" % (len(FIELDS), " ".join(FIELDS), len(tokens)))
@@ -76,7 +79,20 @@ def parse_counts(text):
         if values[key] != int(values[key]):
             raise CountError("field %s = %r is not a whole count" % (key, values[key]))
         values[key] = int(values[key])
+
+    # A file cut inside its last number still parses, so the count line must end with its newline
+    tail = text.rsplit("\n", 1)[-1]
+    if tail.split("#", 1)[0].strip():
+        raise CountError("the count line has no newline at its end: the file may be cut short")
     return values
+
+
+def check_window(vrp, vrn):
+    """Refuse window edges that the monitor's ladder can't produce (outside 0 to VDD_MAX)."""
+    for name, v in (("vrp", vrp), ("vrn", vrn)):
+        if not 0.0 <= v <= VDD_MAX:
+            raise CountError("%s = %g V lies outside the supply (0 to %g V): not a window in volts"
+                             % (name, v, VDD_MAX))
 
 
 def main(argv=None):
@@ -95,6 +111,7 @@ def main(argv=None):
         return 1
     try:
         c = parse_counts(text)
+        check_window(c["vrp"], c["vrn"])
         va, vx = estimate(c["n"], c["n1"], c["n2"], c["vrp"], c["vrn"])
     except CountError as exc:
         sys.stderr.write("estimator: %s: %s\n" % (argv[0], exc))

@@ -46,6 +46,34 @@ class RecordError(ValueError):
     """The run folder holds no usable record of the top bench."""
 
 
+ROW_LINE = re.compile(r"^row (\w+), ([a-z][a-z ]*?)(?: on (?:the )?([^:]+?))?: (.+?) \((.+)\) at (\w+)$")
+
+
+def signoff_rows(path):
+    """Each row that signoff sim judged, from its output: (row, figure, limit, verdict, netlist)."""
+    with open(path, errors="replace") as fh:
+        text = fh.read()
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        m = ROW_LINE.match(line)
+        if not m:
+            raise RecordError("%s: row line not understood: %s" % (path, line))
+        rows.append((m.group(1), m.group(4), m.group(5), m.group(2), m.group(3)))
+    if not rows:
+        raise RecordError("%s holds no row judged by signoff" % path)
+    return rows
+
+
+def rows_table(rows):
+    """signoff's verdict on each row beside its figure and limit."""
+    table = [("row", "figure", "limit", "verdict")] + [(r[0], r[1], r[2], "%s (%s)" % (r[3], r[4]) if r[4] else r[3])
+                                                   for r in rows]
+    width = [max(len(t[i]) for t in table) for i in range(3)]
+    return "\n".join("  %-*s  %-*s  %-*s  %s" % (width[0], t[0], width[1], t[1], width[2], t[2], t[3]) for t in table)
+
+
 def progress_lines(log_path, seen):
     """New progress lines of the sequencer in the simulator's log."""
     try:
@@ -138,20 +166,38 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--report-only", action="store_true", help="read the last record, don't simulate")
     ap.add_argument("--record", help="the top bench's run folder (default: the corner's)")
+    ap.add_argument("--signoff-log", help="signoff sim's output (default: build/sim_CORNER.log)")
     args = ap.parse_args(argv)
     record_folder = args.record or run_folder(args.corner)
+    log = args.signoff_log or os.path.join(ROOT, "build", "sim_%s.log" % args.corner)
+    status = 0
     if not args.report_only:
         status = simulate(args.corner, args.jobs)
-        if status not in (0, 1, 2):
-            print("signoff sim failed with exit status %d; its output is in build/sim_%s.log" % (status, args.corner))
-            return 1
     try:
         rows, notes = record(record_folder)
     except (OSError, RecordError) as exc:
-        print("the run gave no usable record: %s (signoff's output: build/sim_%s.log)" % (exc, args.corner))
+        print("the run gave no usable record: %s (signoff's output: %s)" % (exc, log))
         return 1
     print(report(rows, notes, args.corner, record_folder))
-    return 0
+
+    # signoff's own verdicts, and the exit status: any missed row, a failed signoff or a monitor
+    # that did not do its job fails the job
+    try:
+        judged = signoff_rows(log)
+    except (OSError, RecordError) as exc:
+        print("\nsignoff's rows can't be read: %s" % exc)
+        return 1
+    print("\nsignoff's rows at %s:\n%s" % (args.corner, rows_table(judged)))
+    missed = [r[0] for r in judged if r[3] != "met"]
+    failed = []
+    if status != 0:
+        failed.append("signoff sim exited %d (its output: %s)" % (status, log))
+    if missed:
+        failed.append("rows missed: %s" % ", ".join(missed))
+    if not dict(rows)["function_ok"]:
+        failed.append("the monitor did not do its job")
+    print("\n%s" % ("FAILED: " + "; ".join(failed) if failed else "every row met and the monitor did its job"))
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -64,8 +64,14 @@ XC4 gc cd vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 * pass device at 0.68 of XP1: with gc at ga it gives at most the final Io at every corner
 * (Io/(vcm/R) spans 0.69 at ff_hot to 1.10 at ss_hot), so Io starts low and never overshoots
 XPS x2 gc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.7 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
-* CGS 5 pF to ga, not to vdd: gc starts where ga settles, so start-up needs little slewing
-XCGS gc ga sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* CGS 5 pF to gr, a replica of ga that feeds nothing: gc starts where ga settles, so start-up
+* needs little slewing, and gc's swing while clk is stopped (up to vdd and back) lands on gr, not
+* on ga, which sets every amplifier's bias
+XCGS gc gr sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* gr: XP1 and XN1 again, so gr sits at ga; 10 uA keeps it within about 15 mV while the OTA's
+* whole 1 uA tail flows through CGS
+XGR1 gr gr vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR2 gr nm vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * soft start: the OTA's reference is xr through 1 Mohm and 0.5 pF. xr rises only when the pass
 * devices can conduct, and x2 starts from 0 V, so a reference at vcm from the first instant would
 * wind the OTA up and overshoot Io. 0.5 us is above x2's own time constant CH/(f Csc) = 0.36 us.
@@ -125,6 +131,7 @@ Cw_xr xr vss 5f
 Cw_nm nm vss 5f
 Cw_ct ct vss 2f
 Cw_gc gc vss 5f
+Cw_gr gr vss 3f
 Cw_cd cd vss 2f
 Cw_x2 x2 vss 5f
 Cw_sc sc vss 5f

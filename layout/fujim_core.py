@@ -3,6 +3,7 @@
 import argparse
 import math
 import pathlib
+from types import SimpleNamespace as Drawn
 
 import klayout.db as db
 
@@ -68,11 +69,17 @@ def nm(value):
     return int(round(value * 200)) * 5
 
 
+def centred(low, high, size, pitch):
+    """Lower edges of as many cuts of this size as fit between low and high, centred."""
+    count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
+    first = nm((low + high - (count - 1) * pitch - size) / 2) / 1000
+    return [first + k * pitch for k in range(count)]
+
+
 class Canvas:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.placed = {}                # cuts by layer and 1 um bucket
 
     def rect(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*LAYERS[layer])
@@ -85,61 +92,33 @@ class Canvas:
         trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
         self.cell.insert(db.DCellInstArray(other.cell.cell_index(), trans))
 
-    def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """As many cuts as fit in the box, centred."""
+    def cuts(self, layer, x0, y0, x1, y1, size, space, clear=()):
+        """As many cuts as fit in the box, centred, leaving out any within a pitch of a cut in clear."""
         pitch = size + space
-        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        left = nm((x0 + x1 - (nx - 1) * pitch - size) / 2) / 1000
-        bottom = nm((y0 + y1 - (ny - 1) * pitch - size) / 2) / 1000
-        for i in range(nx):
-            for j in range(ny):
-                x, y = left + i * pitch, bottom + j * pitch
-                if not self.crowded(layer, x, y, size, space):
+        placed = []
+        for x in centred(x0, x1, size, pitch):
+            for y in centred(y0, y1, size, pitch):
+                if not any(abs(x - a) < pitch - 1e-6 and abs(y - b) < pitch - 1e-6 for a, b in clear):
                     self.rect(layer, x, y, x + size, y + size)
+                    placed.append((x, y))
+        return placed
 
-    def crowded(self, layer, x, y, size, space):
-        """True where a cut of this layer already lies within its spacing; else the cut is booked.
-
-        Two via stacks can land on one spot (a bus end on a vertical it shares with another bus), and their cuts
-        must not overlap.
-        """
-        key = (int(math.floor(x)), int(math.floor(y)))
-        near = [self.placed.get((layer, key[0] + i, key[1] + j), []) for i in (-1, 0, 1) for j in (-1, 0, 1)]
-        reach = size + space - 1e-6
-        if any(abs(x - a) < reach and abs(y - b) < reach for bucket in near for a, b in bucket):
-            return True
-        self.placed.setdefault((layer, *key), []).append((x, y))
-        return False
-
-    def via(self, x, y, low, high, width=0.0, height=0.0):
-        """Cuts from metal low to metal high, centred on (x, y), over at least width x height."""
+    def via(self, x, y, low, high, width=0.0, height=0.0, clear=()):
+        """Cuts from metal low to metal high, centred on (x, y), over at least width x height; returns the top cuts."""
         levels = METALS[METALS.index(low):METALS.index(high) + 1]
         for below, above in zip(levels, levels[1:]):
             cut, size, space, under, over = CUTS[(below, above)]
             span_x, span_y = max(width, size), max(height, size)
-            self.cuts(cut, x - span_x / 2, y - span_y / 2, x + span_x / 2, y + span_y / 2, size, space)
+            placed = self.cuts(cut, x - span_x / 2, y - span_y / 2, x + span_x / 2, y + span_y / 2, size, space, clear)
             for metal, (least, opposite) in ((below, under), (above, over)):
                 half_x = max(span_x / 2 + least, PAD[metal] / 2)
                 half_y = max(span_y / 2 + opposite, PAD[metal] / 2, MIN_AREA.get(metal, 0) / (4 * half_x))
                 half_y = math.ceil(half_y * 200 - 1e-6) / 200
                 self.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y)
-
-    def wire(self, metal, points, width):
-        """A path of horizontal and vertical pieces, each end squared off by half the width."""
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            self.rect(metal, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+        return placed
 
 
 # Devices
-
-class Row:
-    """Where a finger row put its strips, gates and contact heads."""
-
-    def __init__(self, **fields):
-        self.__dict__.update(fields)
-
 
 def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), bottom=(), dummies=None):
     """Fingers of width w and length l from (x0, y0), gates vertical, with a contact column on every strip.
@@ -221,7 +200,7 @@ def mos_row(canvas, x0, y0, kind, w, l, gates, strips, pitch=None, top=(), botto
             canvas.rect("mcon", x - 0.085, bottom_mcon + k * 0.36, x + 0.085, bottom_mcon + k * 0.36 + 0.17)
         canvas.rect("m1", x - 0.13, bottom_mcon - 0.06, x + 0.13, bottom_mcon + (mcons - 1) * 0.36 + 0.17 + 0.06)
 
-    return Row(xs=xs, xg=xg, gates=gates, strips=strips, box=(x0, y0, x1, y1), bars=bars, levels=levels, heads=heads,
+    return Drawn(xs=xs, xg=xg, gates=gates, strips=strips, box=(x0, y0, x1, y1), bars=bars, levels=levels, heads=heads,
                dummies=ends, outer=(x0 - reach, x1 + reach), li_low=li_low, li_high=li_high,
                m1_low=bottom_mcon - 0.06, m1_high=bottom_mcon + (mcons - 1) * 0.36 + 0.17 + 0.06)
 
@@ -256,8 +235,6 @@ def res_unit(layout, name, w, l):
         m1 = (bottom + 0.03, inner - 0.055) if bottom < 0 else (inner + 0.055, top - 0.03)
         canvas.rect("m1", -w / 2, m1[0], w / 2, m1[1])
         canvas.cuts("mcon", -w / 2 + 0.06, m1[0] + 0.06, w / 2 - 0.06, m1[1] - 0.06, 0.17, 0.19)
-    canvas.terminals = {"low": (0.0, -head / 2), "high": (0.0, l + head / 2)}
-    canvas.size = (w, l, head)
     return canvas
 
 
@@ -283,11 +260,15 @@ def ring(canvas, x0, y0, x1, y1, kind, width=0.29):
     canvas.rect(implant, x0 - 0.125, inner[3] - 0.125, x1 + 0.125, y1 + 0.125)
     canvas.rect(implant, x0 - 0.125, y0 - 0.125, inner[0] + 0.125, y1 + 0.125)
     canvas.rect(implant, inner[2] - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+    # contact rows along the bottom and top, then the sides' columns without the end cuts that would crowd them
     middle = width / 2
-    for xa, ya, xb, yb in ((x0 + 0.5, y0 + middle, x1 - 0.5, y0 + middle), (x0 + 0.5, y1 - middle, x1 - 0.5, y1 - middle),
-                           (x0 + middle, y0 + 0.5, x0 + middle, y1 - 0.5), (x1 - middle, y0 + 0.5, x1 - middle, y1 - 0.5)):
-        canvas.cuts("licon", xa - 0.085, ya - 0.085, xb + 0.085, yb + 0.085, CONTACT, 0.34)
-        canvas.cuts("mcon", xa - 0.085, ya - 0.085, xb + 0.085, yb + 0.085, 0.17, 0.34)
+    for layer in ("licon", "mcon"):
+        placed = []
+        for y in (y0 + middle, y1 - middle):
+            placed += canvas.cuts(layer, x0 + 0.5 - 0.085, y - 0.085, x1 - 0.5 + 0.085, y + 0.085, 0.17, 0.34)
+        for x in (x0 + middle, x1 - middle):
+            canvas.cuts(layer, x - 0.085, y0 + 0.5 - 0.085, x + 0.085, y1 - 0.5 + 0.085, 0.17, 0.34, clear=placed)
 
 
 # Comparator: preamplifier, cascodes and loads, then the StrongARM, latch and output buffer
@@ -319,18 +300,6 @@ def tie_strips(c, row, nets, centres, height):
         if net in nets:
             c.via(x, centres[nets.index(net)], "m1", "m2", height=height - 0.2)
 
-
-
-
-def shared(layout, name, make):
-    """One cell for each name: the two comparators place the same units."""
-    key = (id(layout), name)
-    if key not in SHARED:
-        SHARED[key] = make()
-    return SHARED[key]
-
-
-SHARED = {}
 
 
 def preamp(c, x0, y0, variant):
@@ -375,6 +344,7 @@ def preamp(c, x0, y0, variant):
     left = {"inn": ring_box[0] - 0.9, "inp": ring_box[0] - 1.7, "ib": ring_box[0] - 2.5}
     east = {"d1": ring_box[2] + 0.9, "tail": ring_box[2] + 1.7, "d2": ring_box[2] + 2.5, "vb": ring_box[2] + 4.3}
     spans = {net: [] for net in [*left, *east]}
+    landed = {net: [] for net in east}
 
     # pair rows: buses d2, tail, d1 from the bottom; gate straps out to the west
     for row in rows:
@@ -383,7 +353,7 @@ def preamp(c, x0, y0, variant):
         tie_strips(c, row, nets, centres, height)
         for net, y in zip(nets, centres):
             c.rect("m2", row.xs[0] - 0.25, y - height / 2, east[net] + 0.25, y + height / 2)
-            c.via(east[net], y, "m2", "m3", height=height - 0.2)
+            landed[net] += c.via(east[net], y, "m2", "m3", height=height - 0.2)
             spans[net].append(y)
         for side, net in (("top", "inn"), ("bottom", "inp")):
             y = strap(c, row, side, net, x0 - 0.5)
@@ -439,7 +409,8 @@ def preamp(c, x0, y0, variant):
     for source, drain, flip in (("d2", "outp", True), ("d1", "outn", False)):
         well, row, y_source, y_drain, y_gate = cascode_cell(c, xc, y_low, source, drain, flip)
         c.rect("m2", east[source] - 0.25, y_source - 0.5, row.xs[0], y_source + 0.5)
-        c.via(east[source], y_source, "m2", "m3", height=0.8)
+        # the source bus can meet its vertical on a pair row's bus via, whose cuts the new ones must not crowd
+        c.via(east[source], y_source, "m2", "m3", height=0.8, clear=landed[source])
         c.rect("m2", east["vb"] - 0.13, y_gate - 0.15, row.box[0] - 0.37, y_gate + 0.15)
         c.via(east["vb"], y_gate, "m2", "m3")
         spans[source].append(y_source)
@@ -447,7 +418,7 @@ def preamp(c, x0, y0, variant):
         points[drain] = y_drain
         y_low = well[3] + 1.27
         cascode_right = well[2]
-    return Row(ring=ring_box, left=left, east=east, spans=spans, cascode_right=cascode_right, points=points)
+    return Drawn(ring=ring_box, left=left, east=east, spans=spans, cascode_right=cascode_right, points=points)
 
 
 def cascode_cell(c, x0, y_low, source, drain, flip=False):
@@ -501,7 +472,7 @@ def clamp_cell(c, x0, y0, drain, source, levels):
     return well
 
 
-def resistor_bank(c, x_body, y_first):
+def resistor_bank(c, unit, x_body, y_first):
     """The preamplifier's res_high_po units side by side (each lying along x), a dummy at each end.
 
     From the bottom: dummy, the loads as ABBA (RL2, RL4, RL3, RL1), the cascode bias string (RV6 up to RV1), dummy.
@@ -511,7 +482,6 @@ def resistor_bank(c, x_body, y_first):
     size = SIZES["preamp_unit"]
     loads, string = SIZES["load_units"], SIZES["bias_units"]
     assert loads == 2 and string % 2 == 0
-    unit = shared(c.layout, "preamp_unit", lambda: res_unit(c.layout, "preamp_unit", size["w"], size["l"]))
     count = 2 * loads + string + 2
     centres = [y_first + k * (size["w"] + 0.4) for k in range(count)]
     for y in centres:
@@ -537,7 +507,7 @@ def resistor_bank(c, x_body, y_first):
     first = 2 * loads + 1
     for k in range(first, first + string - 1):
         join(k, k + 1, x_east if (k - first) % 2 == 0 else x_west)
-    return Row(centres=centres, west=x_west, east=x_east, outp=3, outn=4, vb=first + string - 1,
+    return Drawn(centres=centres, west=x_west, east=x_east, outp=3, outn=4, vb=first + string - 1,
                vss_west=[0, first, count - 1])
 # StrongARM, NOR latch and output buffer: a p row over a channel of metal 2 tracks over an n row, the StrongARM and latch
 # mirror images about column MIRROR. vss shields keep each net of a differential pair between equal neighbours. x1 and
@@ -697,7 +667,7 @@ def logic(c, x0, y_rail):
         c.rect("m2", x_shield - 0.13, y - 0.16, x_right - 0.6, y + 0.16)
         c.via(x_shield, y, "m1", "m2")
     c.rect("m1", x_shield - 0.13, y_vss, x_shield + 0.13, shields[0] + 0.16)
-    return Row(track=track, east=east, axis=axis, extent=extent, y_vss=y_vss, y_rail=y_rail, right=x_right)
+    return Drawn(track=track, east=east, axis=axis, extent=extent, y_vss=y_vss, y_rail=y_rail, right=x_right)
 
 
 def track_line(c, logic_row, net, x_from, x_to):
@@ -726,13 +696,13 @@ def track_line(c, logic_row, net, x_from, x_to):
 
 
 
-def comparator(layout, variant):
+def comparator(layout, variant, load_unit):
     """One comparator cell, origin at the lower left corner of its guard ring. Its points say where to connect."""
     c = Canvas(layout, "fujim_cmp_" + variant)
     unit = SIZES["preamp_unit"]
 
     # resistors along the bottom, the preamplifier over their west part
-    bank = resistor_bank(c, 0.29 + RING_CLEAR + RES_HEAD, 0.29 + RING_CLEAR + unit["w"] / 2)
+    bank = resistor_bank(c, load_unit, 0.29 + RING_CLEAR + RES_HEAD, 0.29 + RING_CLEAR + unit["w"] / 2)
     y_bank = bank.centres[-1] + unit["w"] / 2
     pre = preamp(c, 5.5, y_bank + 1.8 + RING_CLEAR + 0.29, variant)
     spans = pre.spans
@@ -821,6 +791,11 @@ def comparator(layout, variant):
         "ib": (pre.left["ib"], max(spans["ib"])), "clk": (lg.right + 0.6, lg.track["clk"]),
         "out": (lg.right + 1.6, lg.track["out"]), "vdd": (pre.ring[0] + 1.5, pre.ring[1] + 0.145), "vss": (0.145, 3.0),
     }
+    # both input pairs' gate nets, named as in the netlist for the centroid check
+    for net in ("inp", "inn"):
+        c.label("m3", net, *c.points[net])
+    for net in ("pp", "pn"):
+        c.label("m2", net, sum(tracks[net]) / 2, lg.track[net])
     c.size = (right, top)
     return c
 
@@ -878,7 +853,9 @@ def core(layout):
     """fujim_core: cmp_hi mirrored on the west and cmp_lo on the east, their inputs facing a column of metal 4 lanes
     between them; the ladder and the tap capacitors over them."""
     top = Canvas(layout, "fujim_core")
-    hi, lo, lad = comparator(layout, "hi"), comparator(layout, "lo"), ladder(layout)
+    unit = SIZES["preamp_unit"]
+    load_unit = res_unit(layout, "preamp_unit", unit["w"], unit["l"])
+    hi, lo, lad = comparator(layout, "hi", load_unit), comparator(layout, "lo", load_unit), ladder(layout)
     tap, vcm = SIZES["tap_cap"], SIZES["vcm_cap"]
     tap_cap = mim_unit(layout, "tap_cap_unit", tap["w"], tap["l"])
     vcm_cap = mim_unit(layout, "vcm_cap_unit", vcm["w"], vcm["l"])

@@ -46,6 +46,13 @@ MUTANTS = [
     ("N1 > 0 dropped", "rtl/fujim_seq.sv", "(n1 != 9'd0) && ", ""),
     ("SETTLE one cycle late", "rtl/fujim_seq.sv",
      "if (cnt == CW'(SETTLE - 1)) begin", "if (cnt == CW'(SETTLE)) begin"),
+    ("count line's newline not required", "fujim/estimator.py",
+     'if tail.split("#", 1)[0].strip():', "if False:"),
+    ("window not held to the supply", "fujim/estimator.py",
+     'check_window(c["vrp"], c["vrn"])', "pass"),
+    ("make sim passes a missed row", "fujim/sim.py", "    if missed:\n", "    if False:\n"),
+    ("make sim passes a monitor that did not do its job", "fujim/sim.py",
+     'if not dict(rows)["function_ok"]:', "if False:"),
     ("binary count file read as text", "fujim/estimator.py",
      'with open(argv[0], encoding="ascii") as fh:', "with open(argv[0], errors='replace') as fh:"),
 ]

@@ -16,38 +16,55 @@ def run_cli(name):
                           capture_output=True, text=True, cwd=ROOT)
 
 
+def from_file(name):
+    """The equations alone on a count file: the reference technique's cases use its own window
+    of -0.5 to 0.5 V, which the command refuses as outside this monitor's supply."""
+    with open(os.path.join(CASES, name), encoding="ascii") as fh:
+        c = parse_counts(fh.read())
+    return estimate(c["n"], c["n1"], c["n2"], c["vrp"], c["vrn"])
+
+
 def figures(stdout):
     return {k.strip(): float(v) for k, v in (ln.split("=") for ln in stdout.strip().splitlines())}
 
 
 def test_reference_vx0():
-    r = run_cli("ref_vx0.txt")
-    assert r.returncode == 0, r.stderr
-    f = figures(r.stdout)
-    assert abs(f["va"] - 0.9938) < 0.5e-3
-    assert abs(f["vx"] - 0.0009) < 0.5e-3
+    va, vx = from_file("ref_vx0.txt")
+    assert abs(va - 0.9938) < 0.5e-3
+    assert abs(vx - 0.0009) < 0.5e-3
 
 
 def test_reference_vx02():
-    r = run_cli("ref_vx02.txt")
-    assert r.returncode == 0, r.stderr
-    f = figures(r.stdout)
-    assert abs(f["va"] - 0.9948) < 0.5e-3
-    assert abs(f["vx"] - 0.2228) < 0.5e-3
+    va, vx = from_file("ref_vx02.txt")
+    assert abs(va - 0.9948) < 0.5e-3
+    assert abs(vx - 0.2228) < 0.5e-3
 
 
 def test_reference_vx02_with_n1_n2_swapped_gives_the_mirror_midpoint():
-    r = run_cli("ref_vx02_n1n2_swapped.txt")
+    va, vx = from_file("ref_vx02_n1n2_swapped.txt")
+    assert abs(vx + 0.2228) < 0.5e-3
+    assert abs(va - 0.9948) < 0.5e-3
+
+
+def test_command_on_the_nominal_window():
+    r = run_cli("window_nominal.txt")
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
-    assert abs(f["vx"] + 0.2228) < 0.5e-3
-    assert abs(f["va"] - 0.9948) < 0.5e-3
+    assert f["va"] == pytest.approx(256 * 0.3 / (2 * 154), abs=1e-6)
+    assert f["vx"] == pytest.approx(0.35 + 77 * 0.3 / 154, abs=1e-6)
 
 
 @pytest.mark.parametrize("name, words", [
     ("ref_case1.txt", "PL3 = 0"),
     ("ref_case3.txt", "PL1 = 0"),
     ("edges_swapped.txt", "swapped"),
+])
+def test_equations_refuse(name, words):
+    with pytest.raises(CountError, match=words):
+        from_file(name)
+
+
+@pytest.mark.parametrize("name, words", [
     ("truncated.txt", "expected 5 fields"),
     ("truncated_fields.txt", "expected 5 fields"),
     ("garbled.txt", "not a number"),
@@ -56,6 +73,11 @@ def test_reference_vx02_with_n1_n2_swapped_gives_the_mirror_midpoint():
     ("two_lines.txt", "found 2 lines"),
     ("no_such_file.txt", "cannot read"),
     ("binary_counts.bin", "not a text count file"),
+    ("cut_last_number.txt", "no newline"),
+    ("cut_inside_number.txt", "no newline"),
+    ("window_in_mv.txt", "outside the supply"),
+    ("ref_vx0.txt", "outside the supply"),
+    ("count_fraction.txt", "not a whole count"),
 ])
 def test_refused_with_message_and_nonzero_exit(name, words):
     r = run_cli(name)

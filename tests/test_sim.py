@@ -38,19 +38,60 @@ def test_report_of_a_self_test_that_misses_an_edge():
     assert "did not do its job" in out and "PL3 = 0" in out
 
 
-def cli(folder):
+ROWS_MET = """top tt: va_err_pct=1.673, function_ok=1
+row va_err_tt, met on the extracted layout: 1.673 % (at most 2) at tt
+row idd, met on the schematic: 1.198 mA (at most 1.5) at tt
+"""
+
+
+def cli(folder, signoff_log=None):
+    extra = ["--signoff-log", str(signoff_log)] if signoff_log else []
     return subprocess.run([sys.executable, "-m", "fujim.sim", "--report-only", "--corner", "tt",
-                           "--record", str(folder)], capture_output=True, text=True, cwd=ROOT)
+                           "--record", str(folder)] + extra, capture_output=True, text=True, cwd=ROOT)
+
+
+def write_record(folder, **kwargs):
+    rec, tl, counts = build(**kwargs)
+    rows, notes = top_post.figures(rec, VDD, tl, comparator(**kwargs))
+    log = topbench.formatted(rows) + ["topbench: %s" % n for n in notes]
+    (folder / "command.log").write_text("\n".join(log) + "\n")
+    return counts
 
 
 def test_command_line_reads_a_record(tmp_path):
-    rec, tl, counts = build()
-    rows, notes = top_post.figures(rec, VDD, tl, comparator())
-    log = topbench.formatted(rows) + ["topbench: %s" % n for n in notes]
-    (tmp_path / "command.log").write_text("\n".join(log) + "\n")
-    r = cli(tmp_path)
+    counts = write_record(tmp_path)
+    (tmp_path / "sim.log").write_text(ROWS_MET)
+    r = cli(tmp_path, tmp_path / "sim.log")
     assert r.returncode == 0, r.stdout + r.stderr
     assert row(r.stdout, "N1, samples above VR+")[-2] == str(counts[0][0])
+    assert row(r.stdout, "va_err_tt") == ["va_err_tt", "1.673", "%", "at", "most", "2", "met", "(extracted", "layout)"]
+    assert "every row met" in r.stdout
+
+
+def test_a_missed_row_fails_the_job(tmp_path):
+    write_record(tmp_path)
+    (tmp_path / "sim.log").write_text(ROWS_MET.replace("met on the schematic: 1.198", "missed on the schematic: 1.598"))
+    r = cli(tmp_path, tmp_path / "sim.log")
+    assert r.returncode == 1 and "rows missed: idd" in r.stdout
+
+
+def test_a_monitor_that_did_not_do_its_job_fails_even_with_rows_met(tmp_path):
+    write_record(tmp_path, vx_self=0.3)
+    (tmp_path / "sim.log").write_text(ROWS_MET)
+    r = cli(tmp_path, tmp_path / "sim.log")
+    assert r.returncode == 1 and "the monitor did not do its job" in r.stdout
+
+
+def test_signoff_output_without_rows_or_garbled_fails(tmp_path):
+    write_record(tmp_path)
+    r = cli(tmp_path, tmp_path / "no_such.log")
+    assert r.returncode == 1 and "rows can't be read" in r.stdout
+    (tmp_path / "sim.log").write_text("top tt: ngspice crashed\n")
+    r = cli(tmp_path, tmp_path / "sim.log")
+    assert r.returncode == 1 and "no row judged" in r.stdout
+    (tmp_path / "sim.log").write_text("row va_err_tt, met on the extracted layout\n")
+    r = cli(tmp_path, tmp_path / "sim.log")
+    assert r.returncode == 1 and "not understood" in r.stdout
 
 
 def test_missing_or_garbled_record_fails(tmp_path):
