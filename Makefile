@@ -11,7 +11,7 @@ CROSSING_BENCHES := bias_start bias_loop tri_loop buf_ac bus_switch cmp_tdec cmp
 JOBS ?= 2
 CROSSINGS_LOG ?= build/crossings.log
 
-.PHONY: all rtl layout layout-check sim test pytest signoff budget stim mutants crossings mismatch clean
+.PHONY: all rtl layout layout-check flow sim test pytest signoff budget stim mutants crossings mismatch clean
 all: rtl layout
 
 rtl: build/rtl/fujim_seq.vvp
@@ -24,6 +24,10 @@ layout: build/gds/fujim_core.gds
 
 build/gds/fujim_core.gds: layout/fujim_core.py
 	$(PYTHON) layout/fujim_core.py $@
+
+# the sequencer through the stock OpenROAD flow, about 2 minutes on one core (output in build/flow)
+flow:
+	flow/run.sh
 
 # the input pairs' gate centroids and end dummies on the drawn core
 layout-check: layout

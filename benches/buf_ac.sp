@@ -8,7 +8,8 @@ buf_ac: bus buffer loop gain into 10 pF through the bus switch
 * Loop broken at DC only: 1 MH from the bus to the buffer's fb, AC injected into fb through
 * 1 F; loop gain = -v(atb)/v(fbi) at 0.2, 0.35, 0.5, 0.65 and 0.8 V in. ugb_mhz and pm_deg are
 * the worst over those levels, printed only when every level gave a figure; each level's own are
-* printed as ugb_mhz_at_mv_<mV> and pm_deg_at_mv_<mV>. tail_headroom_v = vdd - v(tail) at 0.8 V
+* printed as ugb_mhz_at_mv_<mV> and pm_deg_at_mv_<mV>; the loop gain at 0.5 V (dB, deg) goes to
+* buf_ac_loop_gain.txt for the datasheet's plot. tail_headroom_v = vdd - v(tail) at 0.8 V
 * in. follow_err_mv = largest |v(atb) - v(y)| over a dc sweep of 0.2-0.8 V in. For the transient
 * the break is altered to a short: idd_ua = mean supply current at 0.5 V in (the bias generator
 * and the core included), slew_vus = the slower of the 35-65% slopes of the bus on 0.25 <-> 0.75 V
@@ -89,6 +90,9 @@ foreach vi 0.2 0.35 0.5 0.65 0.8
     echo "ugb_mhz_at_mv_$&mv = $&ugb_at"
     echo "pm_deg_at_mv_$&mv = $&pm_at"
     echo "dc_loop_gain_db_at_mv_$&mv = $&gdc"
+    if mv = 500
+      wrdata buf_ac_loop_gain.txt lgdb lgph
+    end
     let levels = levels + 1
     if ugb_at < ugb_min
       let ugb_min = ugb_at

@@ -298,27 +298,39 @@ benches on the schematic).
      - A pair with its fingers split west and east passes DRC and LVS; no check reads the
        common centroid.
      - serious
-     - Pending: the own check of each pair's gate centroids and end dummies, and the layout
-       fault that breaks a centroid, are the next parts of the layout.
-     - ``layout_centroid`` in the pending list.
+     - layout/check_core.py reads the core's GDS with klayout.db, finds each preamp and
+       StrongARM pair through labels on its gate nets, and checks that the two gates' centroids
+       agree within 0.05 um in x and y and that every row ends in dummies; on the drawn core
+       every pair reads (+0.000, +0.000) um. The layout fault copies the StrongARM's second
+       input island instead of mirroring it, which DRC and LVS pass, and the check catches it
+       (-0.790 um in x); the cross-wired row went.
+     - ``make layout-check`` in make test; tests/test_check_core.py; the [[fault]] of
+       signoff/fujim_core.toml.
    * - F20
      - The comparators' bias follows the switched-capacitor loop's restart after a stopped
        clock.
      - serious
-     - Pending: the bias bench with a clock gap is not built.
-     - ``bias_restart`` in the pending list.
+     - CGS now goes from gc to gr, a replica of ga (XP1 and XN1 again, 10 uA) that feeds
+       nothing, so gc's swing while the clock is stopped no longer reaches the amplifiers'
+       bias (design failure 59): it moves by at most 0.05 % through a 20 us gap and is back at
+       once at every corner. Io itself stops with the clock and needs about 8 to 9 us after a
+       restart at the slow corners, so a self-test after a clock gap starts with a reset.
+     - bias_restart and its row at every corner; ``restart_selftest`` in the pending list.
    * - F21
      - The estimator read a count file cut inside its last number, and a window in mV.
      - serious
-     - Pending.
-     - ``estimator_input`` in the pending list.
+     - The count line must end with its newline, and the command holds the window to 0 to
+       1.89 V; counts must be whole (design failure 60).
+     - tests/test_estimator.py (a file cut after and inside its last number, a window in mV,
+       a fractional count); two mutants in ``make mutants``.
    * - F22
      - 28 of 57 mutations of the sequencer, the main job and the post-processing survived.
      - serious
      - In part: top_post's cases above, and mutants for the trip pinning and the lag (the lag
-       survives, a listed miss). The sequencer's cases belong to the logic bench, and
-       ``make sim``'s exit codes are not mended.
-     - ``make mutants``; ``logic``, ``sim_exit`` in the pending list.
+       survives, a listed miss). ``make sim`` prints each row's figure, limit and signoff's
+       verdict, and exits 1 on a missed row, a failed signoff or a monitor that did not do its
+       job (design failure 61). The sequencer's cases belong to the logic bench.
+     - ``make mutants``; tests/test_sim.py; ``logic`` in the pending list.
    * - F23
      - make test took 72 to 78 minutes without the model.
      - serious
@@ -346,8 +358,9 @@ benches on the schematic).
    * - third review, minor 3
      - buf_ac judged the phase margin at 0.5 V only, without the comparators on atb.
      - minor
-     - Pending.
-     - ``buf_ac_range`` in the pending list.
+     - buf_ac takes the loop gain at 0.2, 0.35, 0.5, 0.65 and 0.8 V in with the comparator
+       core on atb, and buf_ugb and buf_pm read the worst: 56.6 deg at 0.8 V, ff_hot.
+     - buf_ac at every corner.
    * - third review, minor 4
      - The logic's supply returns through the preamp's rings, with no guard between the
        StrongARM and the preamp.
@@ -363,5 +376,8 @@ benches on the schematic).
    * - third review, minor 6
      - layout/fujim_core.py is more than a short script for one core.
      - minor
-     - Pending: its rewrite belongs with the centroid check.
-     - ``layout_centroid`` in the pending list.
+     - In part: the via-booking canvas and the global cache are gone, and the script draws the
+       same polygons (a per-layer XOR shows none differing). It is still about 980 lines: the
+       finger-row function and the logic rows' table stay, since placing each row by hand was
+       longer.
+     - The XOR and fujim_core's sign-off in the run record.

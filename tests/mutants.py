@@ -55,6 +55,16 @@ MUTANTS = [
      'if not dict(rows)["function_ok"]:', "if False:"),
     ("binary count file read as text", "fujim/estimator.py",
      'with open(argv[0], encoding="ascii") as fh:', "with open(argv[0], errors='replace') as fh:"),
+    ("flow hold slack read as setup", "fujim/flow_report.py",
+     'worst_slack(read_text(fast_log), "min", "ff")', 'worst_slack(read_text(fast_log), "max", "ff")'),
+    ("flow corner's process not checked", "fujim/flow_report.py",
+     'if "__%s_" % process not in libraries[0]:', "if False:"),
+    ("flow slack of no timed path accepted", "fujim/flow_report.py",
+     "if not math.isfinite(slack):", "if False:"),
+    ("flow timing log's errors ignored", "fujim/flow_report.py",
+     'if re.search(r"^(Error|\\[ERROR)", text, re.MULTILINE):', "if False:"),
+    ("flow DRC report not matched to the metrics", "fujim/flow_report.py",
+     "if listed != count:", "if False:"),
 ]
 
 

@@ -328,3 +328,28 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     job's ss_cold block runs it gives 1 ps with a worst miss of 0.085 ns, and the tt, ss_hot
     and ff_hot fits are unchanged (0.051, 0.126, 0.126 ns). tests/test_model.py holds a ramp
     path of no lag of its own, which the old fit fails.
+
+## Restart and bad input
+
+59. **The amplifiers' bias followed a stopped clock.** With clk stopped for 20 us (bias_restart,
+    the clock gated low by an and2 cell), the switched-capacitor loop's hold node charged up and
+    its OTA drove gc to the rail; gc's 5 pF went to ga, so ga, and with it ib_buf, ib_hi and
+    ib_lo, moved by 10 to 12.7 % during the gap, and after the restart gc's slew back at
+    0.2 V/us held them out of 1 % for 5.5 us at tt, 3.8 us at ff_hot and over 10 us at ss_cold.
+    Three attempts, each run at the four corners: CGS onto vdd held the outputs within 0.06 %
+    but slowed Io's start-up from the supply to 4.4 / 6.5 / 5.3 / 3.2 us (tt / ss_cold / ss_hot
+    / ff_hot), as gc then started at the rail; CGS onto a 2 uA replica of ga held them too, but
+    the replica sat 100 mV above ga and CGS dragged it 180 mV on a restart; the replica at ga's
+    own 10 uA (XP1 and XN1 again) holds the outputs within 0.05 % through the gap, and Io's
+    start-up is 2.0 / 3.0 / 3.5 / 1.6 us against 1.9 / 2.9 / 3.1 / 1.5 us before. Fix: that
+    replica, gr. Io itself is f Csc vcm and stops with the clock: its mean is 77 to 100 % low
+    at the end of the 64-cycle wait at tt, ss_cold and ss_hot (4 % high at ff_hot), so a
+    self-test after a clock gap needs a reset first (datasheet, Operation). With ga quiet, the
+    comparator benches' bias pre-roll guarded nothing and went.
+60. **The estimator read a cut file.** "256 51 51 0.65 0." gave an estimate from a window of
+    0.65 to 0 V, and a window in mV (650 350) gave 249 V. Fix: the count line must end with its
+    newline, and the command holds VR+ and VR- to 0 to 1.89 V. The reference technique's own
+    cases, in a window of -0.5 to 0.5 V, are checked through the equations alone.
+61. **make sim passed a failed run.** It accepted signoff sim's exit status 1 (a missed row) and
+    exited 0 whatever the monitor did. Fix: it prints each row's figure, limit and signoff's
+    verdict, and exits 1 on a missed row, a failed signoff sim or function_ok = 0.

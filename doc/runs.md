@@ -6,6 +6,43 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
+## Restart, the buffer's range and the core's script, 2026-12-25 (evening)
+
+Scratch runs on the circuit of the commit that moved CGS onto the replica gr (design failure
+59), each `signoff sim signoff/fujim.toml BENCH --corner C -j 1`, the four corners side by side
+beside a CI job; blocks on their schematics, the comparator core extracted where a bench holds
+it.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| bias_restart: amplifiers' bias, largest move during the 20 us gap (%) | 0.043 | 0.022 | 0.034 | 0.048 |
+| bias_restart: t_restart_us, back within 1 % after the restart | 0 | 0 | 0 | 0 |
+| bias_restart: io_wait_pct, Io's mean at the end of the 64-cycle wait | -76.9 | -100.0 | -96.5 | +4.2 |
+| bias_restart: io_end_pct, Io's mean 15 to 20 us after the restart | -0.002 | +0.002 | +0.002 | -0.012 |
+| bias_start: t_start_us | 2.01 | 3.01 | 3.46 | 1.56 |
+| bias_loop: pm_deg (row bias_pm) | 71.9 | 73.8 | 71.2 | 67.3 |
+| buf_ac: pm_deg, worst of 0.2 to 0.8 V with the core on atb (row buf_pm) | 63.8 | 68.3 | 64.1 | 56.6 |
+| buf_ac: phase margin at 0.2 / 0.5 / 0.8 V in (deg) | 66.9 / 65.5 / 63.8 | 72.9 / 71.7 / 68.3 | 69.2 / 66.8 / 64.1 | 71.3 / 57.9 / 56.6 |
+| buf_ac: ugb_mhz, worst of 0.2 to 0.8 V (row buf_ugb) | 80.5 | 83.6 | 54.0 | 46.6 |
+| buf_ac: follow_err_mv (row buf_follow at ss_cold) | 0.50 | 1.04 | 1.21 | 7.84 |
+
+Before the change, bias_restart moved ib_buf, ib_hi and ib_lo by 10.0 / 10.1 / 12.7 % during
+the gap (tt / ss_hot / ff_hot) and held them out of 1 % for 5.5 / 6.3 / 3.8 us after the
+restart; at ss_cold they were still 7.9 % off 10 us after it. bias_start gave 1.93 / 2.92 /
+3.12 / 1.47 us and bias_loop 62.4 / 68.9 / 66.1 / 57.4 deg (CI job of 2026-12-25, midday).
+Without the bias pre-roll the comparator benches read cmp_tdec 2.1175 ns at tt and 5.6313 ns
+at ss_cold (5.61 ns in the afternoon's CI job), and cmp_thr's nominal run at tt trips at
+0.649867 and 0.349683 V against taps of 0.64946 and 0.34971 V (err_mv 0.41).
+
+The rewritten layout script draws the same core: a flattened, per-layer XOR of its GDS against
+the old script's shows no differing polygon on any layer, the only additions being eight labels
+on the input pairs' gate nets that the centroid check reads; the extracted netlist is the same
+byte for byte. `make layout-check` on it: every pair's centroids (+0.000, +0.000) um apart, end
+dummies on every row, 0.3 s. `signoff run signoff/fujim_core.toml -j 2` in a scratch copy:
+SIGNOFF PASS, cmp_tdec 5.6147 ns worst at ss_cold, the layout fault (the StrongARM's second
+input island copied rather than mirrored) caught by the check, "strongarm: centroids apart by
+(-0.790, +0.000) um", while DRC and LVS pass it; 2 min 12 s.
+
 ## CI job, 2026-12-25 (afternoon)
 
 `.ci/run` on a clean clone of commit a30b557 (CI=true, an empty HOME), from 14:40 to 15:52 UTC,
