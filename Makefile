@@ -64,6 +64,12 @@ test: pytest layout-check signoff
 mutants:
 	$(PYTHON) tests/mutants.py
 
+# outside CI: every slip in tests/logic_mutants.py must fail the logic bench or the reset test
+# (about 30 s a slip here)
+.PHONY: logic-mutants
+logic-mutants:
+	$(PYTHON) tests/logic_mutants.py
+
 # outside CI: each block's shortest bench once at every crossing, the crossings side by side
 # (one thread a run, one folder a crossing); output in $(CROSSINGS_LOG)
 crossings: rtl layout

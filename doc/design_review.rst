@@ -326,11 +326,16 @@ benches on the schematic).
    * - F22
      - 28 of 57 mutations of the sequencer, the main job and the post-processing survived.
      - serious
-     - In part: top_post's cases above, and mutants for the trip pinning and the lag (the lag
-       survives, a listed miss). ``make sim`` prints each row's figure, limit and signoff's
-       verdict, and exits 1 on a missed row, a failed signoff or a monitor that did not do its
-       job (design failure 61). The sequencer's cases belong to the logic bench.
-     - ``make mutants``; tests/test_sim.py; ``logic`` in the pending list.
+     - top_post's cases above, and mutants for the trip pinning and the lag (the lag survives,
+       a listed miss). ``make sim`` prints each row's figure, limit and signoff's verdict, and
+       exits 1 on a missed row, a failed signoff or a monitor that did not do its job (design
+       failure 61). The logic bench holds the sequencer's cases: go = !err without done, a
+       start in SETTLE's last cycle lost or run with the wrong source, WAIT halved, err a cycle
+       late, a one-flop synchroniser and wrong reset values are each caught, 28 of the 29
+       slips of ``make logic-mutants`` in all (pend_mode's reset value can't show, a listed
+       miss).
+     - ``make mutants``, ``make logic-mutants``; tests/test_sim.py; the logic bench and its
+       [[fault]].
    * - F23
      - make test took 72 to 78 minutes without the model.
      - serious
