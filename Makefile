@@ -11,7 +11,7 @@ CROSSING_BENCHES := bias_start bias_loop tri_loop buf_ac bus_switch cmp_tdec cmp
 JOBS ?= 2
 CROSSINGS_LOG ?= build/crossings.log
 
-.PHONY: all rtl layout layout-check flow sim test pytest signoff budget stim mutants crossings mismatch clean
+.PHONY: all rtl layout layout-check flow sim test pytest signoff budget stim mutants crossings mismatch record plots clean
 all: rtl layout
 
 rtl: build/rtl/fujim_seq.vvp
@@ -93,6 +93,31 @@ mismatch: rtl layout
 	done; wait; for c in $(MISMATCH_CORNERS); do cat build/mismatch/$$c.log; done > build/mismatch.log; \
 	grep -E '^(==|row|top)' build/mismatch.log; \
 	$(PYTHON) -m fujim.mismatch build/mismatch build/mismatch.csv
+
+# outside CI: every bench of signoff/fujim.toml but top, at each row's corners and samples, and
+# the core's configuration beside it: the datasheet's figures with make mismatch (output in
+# build/record, signoff's lines in build/record.log)
+RECORD_BENCHES := model_sweep cmp_thr cmp_tdec buf_ac tri_loop bias_loop bias_start bias_restart \
+  bus_switch logic logic_reset flow
+record: rtl layout
+	@rm -rf build/record; mkdir -p build/record; \
+	( signoff run signoff/fujim_core.toml > build/record/fujim_core.log 2>&1; echo $$? > build/record/fujim_core.rc ) & \
+	signoff sim signoff/fujim.toml $(RECORD_BENCHES) -j $(JOBS) --out build/record/fujim > build/record.log 2>&1; \
+	status=$$?; wait; tail -3 build/record/fujim_core.log >> build/record.log; \
+	grep -E '^(==|row|SIGNOFF)' build/record.log; \
+	[ "$$status" = 0 ] && [ "$$(cat build/record/fujim_core.rc)" = 0 ]
+
+# the datasheet's curves, doc/plot_*.png, from the runs of make record and make mismatch
+# (matplotlib); PLOT_RUN names those runs in the titles
+PLOT_RUN ?= make record and make mismatch
+plots:
+	$(PYTHON) doc/plots.py --out doc \
+	  --top build/mismatch/tt/spec/top/tt --top-source "top at tt, $(PLOT_RUN)" \
+	  --cmp-thr build/record/fujim/spec/cmp_thr --cmp-thr-source "cmp_thr, $(PLOT_RUN)" \
+	  --buf-ac $(foreach c,$(MISMATCH_CORNERS),build/record/fujim/spec/buf_ac/$(c)) \
+	  --buf-ac-source "buf_ac, $(PLOT_RUN)" \
+	  --model-sweep build/record/fujim/spec/model_sweep/tt/model_sweep.csv \
+	  --model-sweep-source "model_sweep, $(PLOT_RUN)"
 
 clean:
 	rm -rf build
