@@ -95,30 +95,30 @@ meas tran step_low find v(atb) at=$&t0
 * two ramp periods, and the rising crossings of the third
 let t0 = tramp + 0*556.5217n
 meas tran ramp_s_r35_0 when v(ramp_s)=0.35 rise=1 from=$&t0
-meas tran ramp_s_r65_0 when v(ramp_s)=0.65 rise=1 from=$&t0
-meas tran ramp_s_f65_0 when v(ramp_s)=0.65 fall=1 from=$&t0
-meas tran ramp_s_f35_0 when v(ramp_s)=0.35 fall=1 from=$&t0
+meas tran ramp_s_r65_0 when v(ramp_s)=0.65 rise=1 from=$&ramp_s_r35_0
+meas tran ramp_s_f65_0 when v(ramp_s)=0.65 fall=1 from=$&ramp_s_r65_0
+meas tran ramp_s_f35_0 when v(ramp_s)=0.35 fall=1 from=$&ramp_s_f65_0
 meas tran buf_in_r35_0 when v(buf_in)=0.35 rise=1 from=$&t0
-meas tran buf_in_r65_0 when v(buf_in)=0.65 rise=1 from=$&t0
-meas tran buf_in_f65_0 when v(buf_in)=0.65 fall=1 from=$&t0
-meas tran buf_in_f35_0 when v(buf_in)=0.35 fall=1 from=$&t0
+meas tran buf_in_r65_0 when v(buf_in)=0.65 rise=1 from=$&buf_in_r35_0
+meas tran buf_in_f65_0 when v(buf_in)=0.65 fall=1 from=$&buf_in_r65_0
+meas tran buf_in_f35_0 when v(buf_in)=0.35 fall=1 from=$&buf_in_f65_0
 meas tran atb_r35_0 when v(atb)=0.35 rise=1 from=$&t0
-meas tran atb_r65_0 when v(atb)=0.65 rise=1 from=$&t0
-meas tran atb_f65_0 when v(atb)=0.65 fall=1 from=$&t0
-meas tran atb_f35_0 when v(atb)=0.35 fall=1 from=$&t0
+meas tran atb_r65_0 when v(atb)=0.65 rise=1 from=$&atb_r35_0
+meas tran atb_f65_0 when v(atb)=0.65 fall=1 from=$&atb_r65_0
+meas tran atb_f35_0 when v(atb)=0.35 fall=1 from=$&atb_f65_0
 let t0 = tramp + 1*556.5217n
 meas tran ramp_s_r35_1 when v(ramp_s)=0.35 rise=1 from=$&t0
-meas tran ramp_s_r65_1 when v(ramp_s)=0.65 rise=1 from=$&t0
-meas tran ramp_s_f65_1 when v(ramp_s)=0.65 fall=1 from=$&t0
-meas tran ramp_s_f35_1 when v(ramp_s)=0.35 fall=1 from=$&t0
+meas tran ramp_s_r65_1 when v(ramp_s)=0.65 rise=1 from=$&ramp_s_r35_1
+meas tran ramp_s_f65_1 when v(ramp_s)=0.65 fall=1 from=$&ramp_s_r65_1
+meas tran ramp_s_f35_1 when v(ramp_s)=0.35 fall=1 from=$&ramp_s_f65_1
 meas tran buf_in_r35_1 when v(buf_in)=0.35 rise=1 from=$&t0
-meas tran buf_in_r65_1 when v(buf_in)=0.65 rise=1 from=$&t0
-meas tran buf_in_f65_1 when v(buf_in)=0.65 fall=1 from=$&t0
-meas tran buf_in_f35_1 when v(buf_in)=0.35 fall=1 from=$&t0
+meas tran buf_in_r65_1 when v(buf_in)=0.65 rise=1 from=$&buf_in_r35_1
+meas tran buf_in_f65_1 when v(buf_in)=0.65 fall=1 from=$&buf_in_r65_1
+meas tran buf_in_f35_1 when v(buf_in)=0.35 fall=1 from=$&buf_in_f65_1
 meas tran atb_r35_1 when v(atb)=0.35 rise=1 from=$&t0
-meas tran atb_r65_1 when v(atb)=0.65 rise=1 from=$&t0
-meas tran atb_f65_1 when v(atb)=0.65 fall=1 from=$&t0
-meas tran atb_f35_1 when v(atb)=0.35 fall=1 from=$&t0
+meas tran atb_r65_1 when v(atb)=0.65 rise=1 from=$&atb_r35_1
+meas tran atb_f65_1 when v(atb)=0.65 fall=1 from=$&atb_r65_1
+meas tran atb_f35_1 when v(atb)=0.35 fall=1 from=$&atb_f65_1
 let t0 = tramp + 2*556.5217n
 meas tran ramp_s_r35_2 when v(ramp_s)=0.35 rise=1 from=$&t0
 meas tran buf_in_r35_2 when v(buf_in)=0.35 rise=1 from=$&t0

@@ -13,6 +13,8 @@ model_tri: the self-test path for the model, triangle to bus, and the comparator
 * rising and falling segment, with the rising crossings of period 3 to close the last trough,
 * the bus's extremes around each apex and trough, and the edges of tclk at its source; and the
 * delay from the clock source's rising edge to the core's clock pin, over the same periods.
+* Each crossing is looked for after the one before it: with the bus's lag behind the triangle, a
+* trough near 0.35 V put the previous fall through 0.35 V just after the tclk edge.
 .include ip/fujim_core.spice
 .include ip/fujim_bias.spice
 .include ip/fujim_tgate.spice
@@ -91,59 +93,59 @@ meas tran tclk_rise_0 when v(tclk_s)=$&vh rise=$&edge
 let t0 = tclk_rise_0
 meas tran tclk_fall_0 when v(tclk_s)=$&vh fall=1 from=$&t0
 meas tran tri_r35_0 when v(tri)=0.35 rise=1 from=$&t0
-meas tran tri_r65_0 when v(tri)=0.65 rise=1 from=$&t0
-meas tran tri_f65_0 when v(tri)=0.65 fall=1 from=$&t0
-meas tran tri_f35_0 when v(tri)=0.35 fall=1 from=$&t0
+meas tran tri_r65_0 when v(tri)=0.65 rise=1 from=$&tri_r35_0
+meas tran tri_f65_0 when v(tri)=0.65 fall=1 from=$&tri_r65_0
+meas tran tri_f35_0 when v(tri)=0.35 fall=1 from=$&tri_f65_0
 meas tran buf_in_r35_0 when v(buf_in)=0.35 rise=1 from=$&t0
-meas tran buf_in_r65_0 when v(buf_in)=0.65 rise=1 from=$&t0
-meas tran buf_in_f65_0 when v(buf_in)=0.65 fall=1 from=$&t0
-meas tran buf_in_f35_0 when v(buf_in)=0.35 fall=1 from=$&t0
+meas tran buf_in_r65_0 when v(buf_in)=0.65 rise=1 from=$&buf_in_r35_0
+meas tran buf_in_f65_0 when v(buf_in)=0.65 fall=1 from=$&buf_in_r65_0
+meas tran buf_in_f35_0 when v(buf_in)=0.35 fall=1 from=$&buf_in_f65_0
 meas tran atb_r35_0 when v(atb)=0.35 rise=1 from=$&t0
-meas tran atb_r65_0 when v(atb)=0.65 rise=1 from=$&t0
-meas tran atb_f65_0 when v(atb)=0.65 fall=1 from=$&t0
-meas tran atb_f35_0 when v(atb)=0.35 fall=1 from=$&t0
+meas tran atb_r65_0 when v(atb)=0.65 rise=1 from=$&atb_r35_0
+meas tran atb_f65_0 when v(atb)=0.65 fall=1 from=$&atb_r65_0
+meas tran atb_f35_0 when v(atb)=0.35 fall=1 from=$&atb_f65_0
 let edge = nfirst + 1
 meas tran tclk_rise_1 when v(tclk_s)=$&vh rise=$&edge
 let t0 = tclk_rise_1
 meas tran tclk_fall_1 when v(tclk_s)=$&vh fall=1 from=$&t0
 meas tran tri_r35_1 when v(tri)=0.35 rise=1 from=$&t0
-meas tran tri_r65_1 when v(tri)=0.65 rise=1 from=$&t0
-meas tran tri_f65_1 when v(tri)=0.65 fall=1 from=$&t0
-meas tran tri_f35_1 when v(tri)=0.35 fall=1 from=$&t0
+meas tran tri_r65_1 when v(tri)=0.65 rise=1 from=$&tri_r35_1
+meas tran tri_f65_1 when v(tri)=0.65 fall=1 from=$&tri_r65_1
+meas tran tri_f35_1 when v(tri)=0.35 fall=1 from=$&tri_f65_1
 meas tran buf_in_r35_1 when v(buf_in)=0.35 rise=1 from=$&t0
-meas tran buf_in_r65_1 when v(buf_in)=0.65 rise=1 from=$&t0
-meas tran buf_in_f65_1 when v(buf_in)=0.65 fall=1 from=$&t0
-meas tran buf_in_f35_1 when v(buf_in)=0.35 fall=1 from=$&t0
+meas tran buf_in_r65_1 when v(buf_in)=0.65 rise=1 from=$&buf_in_r35_1
+meas tran buf_in_f65_1 when v(buf_in)=0.65 fall=1 from=$&buf_in_r65_1
+meas tran buf_in_f35_1 when v(buf_in)=0.35 fall=1 from=$&buf_in_f65_1
 meas tran atb_r35_1 when v(atb)=0.35 rise=1 from=$&t0
-meas tran atb_r65_1 when v(atb)=0.65 rise=1 from=$&t0
-meas tran atb_f65_1 when v(atb)=0.65 fall=1 from=$&t0
-meas tran atb_f35_1 when v(atb)=0.35 fall=1 from=$&t0
+meas tran atb_r65_1 when v(atb)=0.65 rise=1 from=$&atb_r35_1
+meas tran atb_f65_1 when v(atb)=0.65 fall=1 from=$&atb_r65_1
+meas tran atb_f35_1 when v(atb)=0.35 fall=1 from=$&atb_f65_1
 let edge = nfirst + 2
 meas tran tclk_rise_2 when v(tclk_s)=$&vh rise=$&edge
 let t0 = tclk_rise_2
 meas tran tclk_fall_2 when v(tclk_s)=$&vh fall=1 from=$&t0
 meas tran tri_r35_2 when v(tri)=0.35 rise=1 from=$&t0
-meas tran tri_r65_2 when v(tri)=0.65 rise=1 from=$&t0
-meas tran tri_f65_2 when v(tri)=0.65 fall=1 from=$&t0
-meas tran tri_f35_2 when v(tri)=0.35 fall=1 from=$&t0
+meas tran tri_r65_2 when v(tri)=0.65 rise=1 from=$&tri_r35_2
+meas tran tri_f65_2 when v(tri)=0.65 fall=1 from=$&tri_r65_2
+meas tran tri_f35_2 when v(tri)=0.35 fall=1 from=$&tri_f65_2
 meas tran buf_in_r35_2 when v(buf_in)=0.35 rise=1 from=$&t0
-meas tran buf_in_r65_2 when v(buf_in)=0.65 rise=1 from=$&t0
-meas tran buf_in_f65_2 when v(buf_in)=0.65 fall=1 from=$&t0
-meas tran buf_in_f35_2 when v(buf_in)=0.35 fall=1 from=$&t0
+meas tran buf_in_r65_2 when v(buf_in)=0.65 rise=1 from=$&buf_in_r35_2
+meas tran buf_in_f65_2 when v(buf_in)=0.65 fall=1 from=$&buf_in_r65_2
+meas tran buf_in_f35_2 when v(buf_in)=0.35 fall=1 from=$&buf_in_f65_2
 meas tran atb_r35_2 when v(atb)=0.35 rise=1 from=$&t0
-meas tran atb_r65_2 when v(atb)=0.65 rise=1 from=$&t0
-meas tran atb_f65_2 when v(atb)=0.65 fall=1 from=$&t0
-meas tran atb_f35_2 when v(atb)=0.35 fall=1 from=$&t0
+meas tran atb_r65_2 when v(atb)=0.65 rise=1 from=$&atb_r35_2
+meas tran atb_f65_2 when v(atb)=0.65 fall=1 from=$&atb_r65_2
+meas tran atb_f35_2 when v(atb)=0.35 fall=1 from=$&atb_f65_2
 let edge = nfirst + 3
 meas tran tclk_rise_3 when v(tclk_s)=$&vh rise=$&edge
 let t0 = tclk_rise_3
 meas tran tclk_fall_3 when v(tclk_s)=$&vh fall=1 from=$&t0
 meas tran tri_r35_3 when v(tri)=0.35 rise=1 from=$&t0
-meas tran tri_r65_3 when v(tri)=0.65 rise=1 from=$&t0
+meas tran tri_r65_3 when v(tri)=0.65 rise=1 from=$&tri_r35_3
 meas tran buf_in_r35_3 when v(buf_in)=0.35 rise=1 from=$&t0
-meas tran buf_in_r65_3 when v(buf_in)=0.65 rise=1 from=$&t0
+meas tran buf_in_r65_3 when v(buf_in)=0.65 rise=1 from=$&buf_in_r35_3
 meas tran atb_r35_3 when v(atb)=0.35 rise=1 from=$&t0
-meas tran atb_r65_3 when v(atb)=0.65 rise=1 from=$&t0
+meas tran atb_r65_3 when v(atb)=0.65 rise=1 from=$&atb_r35_3
 * the comparators' clock, at the first edge of the first period and 30 edges later
 let t0 = tclk_rise_0
 meas tran ck_s_first when v(clk_s)=$&vh rise=1 from=$&t0

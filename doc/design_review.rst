@@ -344,11 +344,11 @@ benches on the schematic).
        crossing before the period it reads (177 to 88 s a sample, trips within 0.09 mV);
        tri_loop holds one instance set up by parameters for each run (19 to 6.6 minutes at
        tt); the servo fault goes through the shorter tri_loop.
-       Not met: make test is still over an hour on this machine (the CI job of 2026-12-25,
-       midday, spent 5040 s in the spec phase, its top benches timing out at 60 minutes). The
-       servo's fault now runs outside CI (``make fault-servo``), the circuit fault in CI is aimed
-       at bus_switch, and the configurations run side by side.
-     - The CI job's time in the run record; ``ci_time`` in the pending list.
+       The servo's fault runs outside CI (``make fault-servo``), the circuit fault in CI is
+       aimed at bus_switch, and the configurations run side by side. make test took 4263 s in
+       the CI job of 2026-12-25, afternoon, with the machine shared, and 2528 s (42 minutes) in
+       the late-afternoon job on a machine running nothing else.
+     - The CI jobs' times in the run record.
    * - third review, minor 1
      - The budget asked for 10 pF taps, the ladder has 2 pF, and held no ladder mismatch term.
      - minor

@@ -53,6 +53,14 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"^Warning from checkvalid|IC on non-existent node", re.M)
 
 
+# When ngspice backs off a rejected step, d_cosim's Icarus shim can't take Icarus back and prints
+# "Error: time reversal (icarus->spice) in Icarus Shim VPI!" (1.2 and 1.9 ps seen).  We accept up
+# to 10 ps ahead, a 5,000th of the clock, as the sequencer registers hi and lo 15 ns or more from
+# their changes.
+REVERSAL = re.compile(r"^Error: time reversal \(([^()\s]+)->([^()\s]+)\) in Icarus Shim VPI!\s*$", re.M)
+REVERSAL_MAX_S = 10e-12
+
+
 class ModelError(RuntimeError):
     """A deck, a parameter or a model run failed."""
 
@@ -167,8 +175,26 @@ def parse_values(log):
     return values
 
 
+def cosim_reversals(name, log):
+    """Number of the Icarus shim's time reversals and the largest (s); a larger one, or one that
+    can't be read, fails."""
+    count, largest = 0, 0.0
+    for m in REVERSAL.finditer(log):
+        try:
+            ahead = float(m.group(1)) - float(m.group(2))
+        except ValueError:
+            raise ModelError("%s: unreadable %r" % (name, m.group(0))) from None
+        if not 0.0 < ahead <= REVERSAL_MAX_S:
+            raise ModelError("%s: Icarus ran %.3g ps ahead of ngspice: %s" % (name, ahead * 1e12, m.group(0)))
+        count += 1
+        largest = max(largest, ahead)
+    return count, largest
+
+
 def check_log(name, log, returncode):
-    errors = [m.group(0).strip() for m in ERROR.finditer(log)]
+    """Fails on any error in an ngspice log but the shim's time reversals within REVERSAL_MAX_S."""
+    cosim_reversals(name, log)
+    errors = [m.group(0).strip() for m in ERROR.finditer(REVERSAL.sub("", log))]
     if errors:
         raise ModelError("%s: ngspice: %s" % (name, "; ".join(errors[:3])))
     if returncode != 0:

@@ -23,7 +23,8 @@ class BenchError(RuntimeError):
 
 
 def run_top(header, netlist, folder):
-    """The whole circuit at the corner: returns its log's figures; top.raw is left in folder."""
+    """The whole circuit at the corner: returns its log's figures and the co-simulation's time
+    reversals; top.raw is left in folder."""
     with open(TOP_DECK) as fh:
         text = model.prepare_deck(fh.read(), header, netlist)
     deck = os.path.join(folder, "top.sp")
@@ -35,7 +36,10 @@ def run_top(header, netlist, folder):
     with open(os.path.join(folder, "top.log"), errors="replace") as fh:
         text = fh.read()
     model.check_log("top", text, done.returncode)
-    return model.parse_values(text)
+    values = model.parse_values(text)
+    count, largest = model.cosim_reversals("top", text)
+    values.update(cosim_reversals=count, cosim_reversal_max_ps=largest * 1e12)
+    return values
 
 
 def va_diff(transistor, model):
@@ -97,7 +101,8 @@ def main():
     worker = threading.Thread(target=measure)
     worker.start()
     try:
-        idd = model.need(run_top(header, netlist, folder), "idd_ma", "top")
+        top = run_top(header, netlist, folder)
+        idd = model.need(top, "idd_ma", "top")
         raw = read_raw(os.path.join(folder, "top.raw"))
     except (OSError, RawError, model.ModelError) as exc:
         worker.join()
@@ -116,7 +121,8 @@ def main():
     except (OSError, BenchError, model.ModelError, top_post.PostError) as exc:
         sys.stderr.write("topbench: %s\n" % exc)
         return 1
-    rows.append(("idd_ma", idd))
+    rows += [("idd_ma", idd), ("cosim_reversals", top["cosim_reversals"]),
+             ("cosim_reversal_max_ps", top["cosim_reversal_max_ps"])]
     for note in notes:
         sys.stderr.write("topbench: %s\n" % note)
     print("\n".join(formatted(rows)))

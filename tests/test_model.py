@@ -67,6 +67,33 @@ def test_a_log_with_an_error_or_a_failed_measure_fails():
     model.check_log("model_tri", "x = 1\nNote: Simulation executed from .control section\n", 0)
 
 
+REVERSAL_019 = "Error: time reversal (1.6185531e-05->1.618552911e-05) in Icarus Shim VPI!\n"
+REVERSAL_012 = "Error: time reversal (4.178553e-05->4.178552884e-05) in Icarus Shim VPI!\n"
+DONE = "idd_ma = 1.4\nNote: Simulation executed from .control section\n"
+
+
+def test_the_shims_small_time_reversals_pass_and_are_counted():
+    for log in (REVERSAL_019 + REVERSAL_012 + DONE, REVERSAL_012 + REVERSAL_019 + DONE):
+        model.check_log("top", log, 0)
+        count, largest = model.cosim_reversals("top", log)
+        assert count == 2
+        assert largest == pytest.approx(1.89e-12, abs=0.01e-12)
+    assert model.cosim_reversals("top", DONE) == (0, 0.0)
+
+
+def test_a_large_or_garbled_time_reversal_or_another_error_beside_one_fails():
+    with pytest.raises(ModelError, match="ahead"):
+        model.check_log("top", "Error: time reversal (1.00002e-05->1e-05) in Icarus Shim VPI!\n" + DONE, 0)
+    with pytest.raises(ModelError, match="unreadable"):
+        model.check_log("top", "Error: time reversal (1.6e-05x->1.6e-05) in Icarus Shim VPI!\n" + DONE, 0)
+    with pytest.raises(ModelError, match="ahead"):
+        model.check_log("top", "Error: time reversal (1e-05->1.0000001e-05) in Icarus Shim VPI!\n" + DONE, 0)
+    with pytest.raises(ModelError, match="ngspice"):
+        model.check_log("top", REVERSAL_019 + "Error: measure  atb_r35_3  when(WHEN) : out of interval\n" + DONE, 0)
+    with pytest.raises(ModelError, match="ngspice"):
+        model.check_log("top", "Error: time reversal (1.6185531e-05->1.618552911e-05) in GHDL shim VPI!\n" + DONE, 0)
+
+
 def test_missing_and_garbled_figures_fail():
     values = model.parse_values("thr_hi_v = 0.651\nthr_lo_v = 3.4e-01x\n")
     assert model.need(values, "thr_hi_v", "cmp_thr") == 0.651

@@ -33,80 +33,85 @@ Files: ip/fujim_{bias,ladder,fcota,tri,mux,buf,tgate,preamp,strongarm,srlatch,cm
 (one block a file), benches/*.sp (one plain ngspice deck a bench; model_tri.sp and model_ramp.sp
 are the model's block runs), rtl/fujim_seq.sv and its d_cosim wrapper, model/ (the real-number
 model and its testbenches), fujim/ (budget, estimator, the top bench and its post-processing,
-the model's parameter extraction and runs, the main job), layout/ (the comparator core's
-drawing script), signoff/ (the sign-off configurations, the locked limits, the pending list),
-doc/ (review table, design failures, run record, layout picture).
+the model's parameter extraction and runs, the main job, the flow's and the logic benches'
+report readers, the mismatch record), layout/ (the comparator core's drawing script and its
+own check), flow/ (the sequencer's OpenROAD flow script and constraints), signoff/ (the sign-off configurations, the locked limits, the pending list),
+doc/ (datasheet, review table, design failures, run record, the curves and their script).
 
 ## Results
 
-Worst over the locked corners tt, ss_cold, ss_hot and ff_hot unless a corner is named. The
-whole-circuit rows come from the top bench run at each corner on its own (FUJIM run record,
-section "CI job, 2026-12-25 (midday), and the top bench's time": the CI job's top benches ran
-past their time-out); every other row from that CI job's `signoff run` (same section). The top
-bench and the comparator benches simulate the drawn and extracted comparator core
-(layout/fujim_core.py, 176 x 93 um); every other block is on its schematic. Rows marked pending
-stand on signoff/pending. Only a last line of SIGNOFF PASS is signed off: signoff/fujim_core.toml
-ends PASS, signoff/fujim.toml ends OPEN on its pending rows.
+Worst over the locked corners tt, ss_cold, ss_hot and ff_hot unless a corner is named, from
+`make mismatch` (the whole circuit, its nominal run at each corner) and `make record` (every
+other bench), both run on 2026-12-25 from 18:15 UTC on the same commit; the FUJIM run record,
+section "Record and mismatch for the datasheet", keeps them, and the CI job repeats each row.
+The whole circuit and the comparator benches simulate the drawn and extracted comparator core
+(layout/fujim_core.py, 176 x 93 um) with every other block on its schematic. Only a last line of
+SIGNOFF PASS is signed off: signoff/fujim_core.toml ended PASS in `make record`, and the CI job
+gives both configurations' verdicts. The stretch row model_4096 is printed and gates nothing;
+signoff/pending holds it and the one part not built (a self-test after a clock gap without a
+reset).
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
 | function: self-test, ramp, Go and NoGo | 1 | 1 at all four corners | extracted core | met |
-| va_err_tt: VA error at tt, the bound over a phase step | ≤ 2 % | 1.67 % | extracted core | met |
-| va_err: VA error, every corner | ≤ 3 % | 1.67 % (tt) | extracted core | met |
-| vx_err: VX error, every corner | ≤ 20 mV | 3.17 mV (ss_cold) | extracted core | met |
-| idd at tt | ≤ 1.5 mA | 1.198 mA | extracted core | met |
-| model_match: VA of the model against the transistors' | ≤ 1.5 % | 0.63 % (tt) | model and extracted core | met |
-| cmp_threshold, 12 mismatch samples | ≤ 10 mV | 4.89 mV (ff_hot) | extracted core | met |
-| cmp_decision, 1 mV beyond the trip | ≤ 10 ns | 5.61 ns (ss_cold) | extracted core | met |
-| buf_ugb / buf_pm | ≥ 20 MHz / ≥ 55° | 58.9 MHz (ss_hot) / 58.7° (ff_hot) | schematic | met |
+| va_err_tt: VA error at tt, the bound over a phase step | ≤ 2 % | 1.90 % | extracted core | met |
+| va_err: VA error, every corner | ≤ 3 % | 1.90 % (tt) | extracted core | met |
+| vx_err: VX error, every corner | ≤ 20 mV | 3.19 mV (ss_cold) | extracted core | met |
+| idd at tt | ≤ 1.5 mA | 1.21 mA | extracted core | met |
+| model_match: VA of the model against the transistors' | ≤ 1.5 % | 0.64 % (ss_hot) | model and extracted core | met |
+| cmp_threshold, 12 mismatch samples | ≤ 10 mV | 2.58 mV (ff_hot) | extracted core | met |
+| cmp_decision, 1 mV beyond the trip | ≤ 10 ns | 5.63 ns (ss_cold) | extracted core | met |
+| buf_ugb / buf_pm, 0.2 to 0.8 V in | ≥ 20 MHz / ≥ 55° | 46.6 MHz / 56.6° (ff_hot) | schematic | met |
 | buf_follow, 0.2 to 0.8 V at ss_cold | ≤ 10 mV | 1.04 mV | schematic | met |
 | bus_switch_r, 0.2 to 0.8 V | ≤ 100 Ω | 33.9 Ω (ss_hot) | schematic | met |
 | tri_ota_pm, both multiplexer states | ≥ 45° | 73.6° (ff_hot) | schematic | met |
 | tri_servo_pm, 45, 50 and 55 % tclk duty | ≥ 45° | 51.4° (ss_cold) | schematic | met |
-| bias_pm | ≥ 45° | 57.4° (ff_hot) | schematic | met |
-| bias_startup | ≤ 10 µs | 3.12 µs (ss_hot) | schematic | met |
-| model_4096 (stretch, gates nothing) | ≤ 0.5 % | 0.509 % (tt) | model | missed |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | pending |
+| bias_pm | ≥ 45° | 67.3° (ff_hot) | schematic | met |
+| bias_startup | ≤ 10 µs | 3.46 µs (ss_hot) | schematic | met |
+| bias_restart: amplifiers' bias after a 20 µs clock gap | ≤ 3.2 µs | 0 µs | schematic | met |
+| logic_bench: failures of 202 checks / logic_reset: unknown outputs | 0 / 0 | 0 / 0 | RTL | met |
+| flow_setup / flow_hold / flow_route | ≥ 0 ns / ≥ 0 ns / 0 | 10.02 ns / 0.226 ns / 0 | OpenROAD flow, sky130hd | met |
+| model_4096 (stretch, gates nothing) | ≤ 0.5 % | 0.523 % (tt) | model | missed |
 
-The VA error over every trip level that each run's counts allow is 2.85 % at worst (ss_cold).
-
-At the five crossings of the specification's ranges every bench run there met its rows
-(schematic, comparator core extracted): tri_loop on the present circuit (worst servo margin
-50.4° at ff_cold_highrc; run record, "Mismatch-hardened servo and sampling windows"),
-cmp_tdec and cmp_thr on the present comparators (run record, "Triangle loops and comparators
-at the crossings"), and the buffer, bus-switch and bias benches on the same circuits as
-landed (run record, "Crossings"). `make mismatch`, four fixed-seed samples of the whole
-circuit at tt and at ff_hot on the extracted comparator core (run record, "Mismatch-hardened
-servo and sampling windows"): function 1 in every sample, VA error at most 2.95 % (tt sample
-2, within va_err's 3 %; three of the four tt samples are above the 2 % that va_err_tt sets
-for the nominal circuit, from the comparators' untrimmed offsets), VX error at most 3.96 mV,
-and the triangle's midpoint within 13 mV of vcm.
+MMSUMMARY
 
 ## Set-up and use
 
 Two commands do all the set-up and work on a fresh machine of this kind (ngspice 45 with its
-Icarus co-simulation library, Icarus Verilog, the sky130A kit under PDK_ROOT and `signoff` on
-PATH; `.ci/run` installs the rest):
+Icarus co-simulation library, Icarus Verilog, Verilator, Magic, Netgen, KLayout, OpenROAD and
+Yosys, OpenROAD-flow-scripts in FLOW_HOME, the sky130A kit under PDK_ROOT and `signoff` on PATH;
+`.ci/run` installs the rest):
 
     make sim      # the whole circuit at tt (make sim CORNER=ss_cold for another corner)
-    make test     # the Python and RTL tests, then `signoff run` on each configuration in signoff/
+    make test     # the Python and RTL tests, the layout's own check, then `signoff run` on each configuration
 
-`make sim` shows the sequencer's progress as the simulation runs (the top bench took 48 to 51
-minutes a corner on this machine beside five other runs; run record, midday section) and then prints the monitor's own result: the counts N1 and N2, VA and
-VX, Go or NoGo, and their errors against the bus's extremes; it exits 0 when the run worked.
-The run's record is under build/signoff/fujim.sim.top/. `make test` takes 71 minutes on the 8
-cores of this machine (4263 s in the CI job of 2026-12-25, afternoon), over the hour it should
-fit; the time stands on signoff/pending. `make crossings` and
-`make mismatch` are the longer runs made outside CI (build/crossings.log, build/mismatch.log).
+`make sim` shows the sequencer's progress as the simulation runs (about 40 minutes a corner on
+this machine) and then prints the monitor's own result: the counts N1 and N2, VA and VX, Go or
+NoGo, and their errors against the bus's extremes, with each row's figure, limit and sign-off
+verdict. It exits 1 when a row is missed, when signoff fails or when the monitor did not do its
+job. The run's record is under build/signoff/fujim.sim.top/. `make test` took 42 minutes on the 8
+cores of this machine in the CI job of 2026-12-25, late afternoon (FUJIM run record), before the
+logic benches, the flow and the layout's own check joined it.
 
-`make model-sweep` runs the model alone over 4096 samples at a triangle clock of 433/4096 of
-the sample clock, with the triangle's midpoint swept wherever both edges are crossed, its
-parameters from block runs at tt; it writes each point's VA and VX errors against VX to
-build/model_sweep.csv (about 4 minutes).
+Other targets, each run outside CI but for the first two:
 
-`make budget` prints the error budget; `python3 -m fujim.estimator FILE` turns a count file
-(`n n1 n2 vrp vrn`) into VA and VX. `bash .ci/run` is the CI job: it installs what it uses,
-builds from source, runs `make test` and prints signoff/pending.
+| target | what it does |
+|---|---|
+| `make layout-check` | the comparator core's pairs: gate centroids and end dummies on build/gds/fujim_core.gds |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd (build/flow, about 2 minutes) |
+| `make mismatch` | the whole circuit over four fixed-seed mismatch samples at each corner; each sample's VA and VX errors to build/mismatch.csv |
+| `make record` | every other bench at its rows' corners and samples, and the core's configuration (build/record) |
+| `make plots` | the datasheet's curves (doc/plot_*.png) from the runs of `make record` and `make mismatch` |
+| `make model-sweep` | the model alone over 4096 samples, VX swept; errors against VX to build/model_sweep.csv |
+| `make crossings` | each block's shortest bench at the five crossings of the specification's ranges |
+| `make mutants`, `make logic-mutants` | planted slips that the tests and the logic benches must catch |
+| `make fault-servo` | the servo's planted slip through tri_loop at tt |
+| `make budget` | the error budget |
+
+`python3 -m fujim.estimator FILE` turns a count file (`n n1 n2 vrp vrn`, one line) into VA and
+VX. `bash .ci/run` is the CI job: it installs what it uses, builds from source, runs `make test`
+and prints signoff/pending. The FUJIM datasheet tells how to integrate and use the
+monitor.
 
 ## Sign-off
 

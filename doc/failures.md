@@ -353,3 +353,21 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
 61. **make sim passed a failed run.** It accepted signoff sim's exit status 1 (a missed row) and
     exited 0 whatever the monitor did. Fix: it prints each row's figure, limit and signoff's
     verdict, and exits 1 on a missed row, a failed signoff sim or function_ok = 0.
+
+## The mismatch record
+
+62. **A mismatch sample lost its model parameters.** In `make mismatch` of 2026-12-25 (evening),
+    ss_cold sample 1 stopped in its block runs: "atb's crossings in period 0 are out of order".
+    The model_tri deck looked for every crossing of a period from that period's tclk edge. In
+    that sample the block run's triangle bottomed out near 0.31 V, so the bus, 1.5 ns behind the
+    triangle, was still falling through 0.35 V just after the edge, and the deck took that fall
+    for the period's own. Fix: each crossing is looked for after the one before it, in
+    model_tri and model_ramp alike. The tt nominal block run gives the same 42 crossings as
+    before, and the sample's block run gives the right ones.
+63. **A whole-circuit run failed on a message of the co-simulation.** ff_hot sample 3 finished
+    its simulation, but its log held two lines "Error: time reversal (...) in Icarus Shim VPI!"
+    (Icarus 1.2 and 1.9 ps ahead of ngspice after ngspice backed off a step), and the top bench
+    refuses any error line. The shim can't take Icarus back and only reports it. Fix: the
+    bench accepts such a reversal up to 10 ps, a 5,000th of the clock, prints their number and
+    the largest (cosim_reversals, cosim_reversal_max_ps), and still fails on a larger one, on
+    one it can't read and on every other error.

@@ -43,6 +43,19 @@ SIGNOFF PASS, cmp_tdec 5.6147 ns worst at ss_cold, the layout fault (the StrongA
 input island copied rather than mirrored) caught by the check, "strongarm: centroids apart by
 (-0.790, +0.000) um", while DRC and LVS pass it; 2 min 12 s.
 
+## CI job, 2026-12-25 (late afternoon)
+
+`.ci/run` on a clean clone of commit a5f88df (an empty HOME, the environment cleared but for
+PATH, PDK_ROOT and PDK), exit 0: `make test took 2528 s` (42 minutes), on a machine running
+nothing else. The top benches took 36 to 38 minutes a corner. `signoff run
+signoff/fujim_core.toml`: SIGNOFF PASS, fujim_core.area_um2 16448. `signoff run
+signoff/fujim.toml`: SIGNOFF OPEN, spec 17 of 22 items passed, the five failed items being the
+logic's and the flow's rows on signoff/pending; faults 2 of 2 caught. Every figure equals the
+afternoon job's below to the printed digit (va_err 1.673 / 1.610 / 1.490 / 1.369 %, vx_err
+1.968 / 3.168 / 2.217 / 2.346 mV at tt / ss_cold / ss_hot / ff_hot, function 1 at each corner,
+idd 1.198 mA, model_match 0.633 / 0 / 0 / 0.599 %), as the circuit and benches are the same.
+The CPU time of this job was not recorded.
+
 ## CI job, 2026-12-25 (afternoon)
 
 `.ci/run` on a clean clone of commit a30b557 (CI=true, an empty HOME), from 14:40 to 15:52 UTC,
