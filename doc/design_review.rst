@@ -272,10 +272,12 @@ benches on the schematic).
        (design failure 57): the bound at tt 2.12 to 1.68 %, at ss_cold 2.57 to 2.23 %
        (scratch runs, whole circuit). fujim/budget.py holds the random terms (the comparator
        window about 0.77 % of VA a sigma, the ladder's units about 0.9 % each) and the 2 pF
-       taps. The low preamp's pair is unchanged. The mismatch run at all four corners and the
-       datasheet's VA error over mismatch are pending (``mismatch_corners``, ``datasheet``).
+       taps. The low preamp's pair is unchanged. ``make mismatch`` at the four corners, four
+       fixed seeds each: VA error at most 2.70 % and function 1 in the 15 samples with figures;
+       ss_cold sample 1 gives none (design failure 64, on the pending list). The datasheet
+       gives the VA error over mismatch by corner.
      - tests/test_budget.py (random terms); top ``va_err_pct`` at every corner;
-       ``make mismatch``.
+       ``make mismatch`` in the run record, "Record and mismatch for the datasheet".
    * - F17
      - The extraction doubled the preamp pairs' drain area (hi 100 um2 against 52.2 drawn),
        from end dummies shorted onto d1 and d2.
@@ -314,7 +316,8 @@ benches on the schematic).
        nothing, so gc's swing while the clock is stopped no longer reaches the amplifiers'
        bias (design failure 59): it moves by at most 0.05 % through a 20 us gap and is back at
        once at every corner. Io itself stops with the clock and needs about 8 to 9 us after a
-       restart at the slow corners, so a self-test after a clock gap starts with a reset.
+       restart at the slow corners, so after a clock gap the datasheet asks for a reset and a
+       start no sooner than 20 us after the restart.
      - bias_restart and its row at every corner; ``restart_selftest`` in the pending list.
    * - F21
      - The estimator read a count file cut inside its last number, and a window in mV.

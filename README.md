@@ -73,7 +73,10 @@ reset).
 | flow_setup / flow_hold / flow_route | ≥ 0 ns / ≥ 0 ns / 0 | 10.02 ns / 0.226 ns / 0 | OpenROAD flow, sky130hd | met |
 | model_4096 (stretch, gates nothing) | ≤ 0.5 % | 0.523 % (tt) | model | missed |
 
-MMSUMMARY
+`make mismatch`, four fixed-seed samples of the whole circuit at each corner (run record, same
+section): function 1 and VA error at most 2.70 % (ss_hot sample 2) in the 15 samples that gave
+figures, VX error at most 4.77 mV; ss_cold sample 1 gives no figure (the model's block run
+fails there), which stands on signoff/pending.
 
 ## Set-up and use
 

@@ -34,7 +34,7 @@ both comparators) is drawn and extracted; every other block is a schematic.
 | sel | input | source: 0 own triangle, 1 ramp |
 | drv_en | input | closes the bus switch |
 | fast | input | fast acquisition of the triangle's midpoint servo |
-| hi, lo | output | bus above VR+, bus below VR-, valid 25 ns after the rising clk edge |
+| hi, lo | output | bus above VR+, bus below VR-, decided within 10 ns of the rising clk edge and held to the next |
 
 `fujim_seq`:
 
@@ -42,13 +42,13 @@ both comparators) is drawn and extracted; every other block is a schematic.
 |---|---|---|
 | clk | input | the sample clock of `fujim_afe` |
 | rst_n | input | asynchronous reset, active low |
-| start | input | starts a measurement (one cycle high is enough) |
+| start | input | starts a measurement; sampled on the falling clk edge, ignored during a measurement |
 | mode | input | source of the measurement, sampled with start: 0 triangle, 1 ramp |
 | tclk | input | the triangle clock, watched for activity |
 | hi, lo | input | from `fujim_afe` |
 | n1_min, n1_max, n2_min, n2_max [8:0] | input | count limits for Go, inclusive |
 | sel, drv_en, fast | output | to `fujim_afe` |
-| busy | output | high from reset to the end of the settling time and during a measurement |
+| busy | output | high during the settling time after reset and during a measurement |
 | done | output | the counts are valid |
 | go | output | done, both counts within their limits, N1 > 0, N2 > 0, no err |
 | err | output | no tclk edge for 32 cycles; held until reset |
@@ -81,16 +81,20 @@ A measurement selects its source, closes the bus switch and waits 64 cycles (3.2
 bus to settle. It then registers hi and lo on 256 falling clk edges, which places the 256
 samples on 256 distinct phases of the triangle (27 periods in 256 samples). At the end, n1 and
 n2 hold the counts, done rises and go shows the verdict. A measurement takes 320 cycles (16 us)
-from start to done. A new start begins the next measurement.
+from start to done. The bus switch opens at done, and the counts hold until the next start,
+which begins a new measurement.
 
-To measure the triangle, set the limits around the expected counts: the triangle is sized for
-VA = 0.25 V about VX = 0.5 V, which gives N1 = N2 = 51 or so. For example, counts of 50 and 47
-give VA = 0.2415 V and VX = 0.5028 V.
+For the self-test (mode 0), set the limits around the expected counts. The triangle is sized
+for VA = 0.25 V about VX = 0.5 V, which gives N1 and N2 of about 51. For example, counts of 50
+and 47 give VA = 0.2415 V and VX = 0.5028 V. The controller's ramp (mode 1) must be coherent
+with clk in the same way, with a period count prime to 256 in 256 samples (23 ramp periods in
+the whole-circuit bench, a ramp of 0.23 to 0.69 V), and must cross both edges of the window.
 
 If clk stops, the triangle's current Io (a switched-capacitor reference, f Csc vcm) stops with
 it. After a clock gap Io takes longer than the 64-cycle wait to return (it is still 77 to 100 %
-low at the end of the wait at tt, ss_cold and ss_hot), so assert rst_n after any gap in clk
-before the next self-test. The amplifiers' bias does not depend on the clock and stays within
+low at the end of the wait at tt, ss_cold and ss_hot). After any gap in clk, assert rst_n and
+start the next self-test no sooner than 20 us after the clock restarts: by 15 to 20 us Io is
+within 0.02 % of its value at every corner. The amplifiers' bias does not depend on the clock and stays within
 0.05 % through a 20 us gap (row bias_restart).
 
 ## Estimator
@@ -112,8 +116,8 @@ corner, and four mismatch samples a corner) and `make record` for every other be
 repeats each row. The whole-circuit runs and the comparator benches simulate the drawn comparator
 core as extracted (capacitances only) with every other block on its schematic. The model rows
 come from the real-number model with its parameters taken from block runs at the same corner.
-Only a last line of SIGNOFF PASS is signed off: the comparator core's configuration ends PASS,
-and the monitor's ends OPEN on the rows of the pending list.
+Only a last line of SIGNOFF PASS is signed off: the comparator core's configuration ended PASS
+in `make record`, and the CI job gives the verdict of both configurations.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -147,9 +151,31 @@ tt, ss_cold and ss_hot, and 4.2 % high at ff_hot (see Operation).
 
 The comparator core is 176.3 by 93.3 um (16448 um2 in its box).
 
-MISMATCH
+### Over mismatch
+
+`make mismatch` runs the whole circuit with four fixed-seed mismatch samples at each corner
+(tt and ss_hot in the run above; ss_cold and ff_hot again from 19:40 UTC after the two fixes
+that the next paragraph names, with the nominal runs unchanged). The VA error is the bound over
+a phase step, as in the table above.
+
+| corner | VA error, samples 1 to 4 (%) | worst | VX error, worst (mV) | function |
+|---|---|---|---|---|
+| tt | 1.65, 2.28, 1.95, 1.68 | 2.28 % | 4.05 mV | 1 in each |
+| ss_cold | no figure, 2.22, 1.65, 1.63 | 2.22 % | 3.81 mV | 1 in each that ran |
+| ss_hot | 2.66, 2.70, 1.11, 1.49 | 2.70 % | 2.71 mV | 1 in each |
+| ff_hot | 1.88, 1.74, 2.58, 1.02 | 2.58 % | 4.77 mV | 1 in each |
+
+Every sample that gave figures is within va_err's 3 % and vx_err's 20 mV. Five of the 15 are
+above the 2 % that va_err_tt sets for the nominal circuit, from the comparators' untrimmed
+offsets. ss_cold sample 1 gives no figure: its whole-circuit simulation ran to its end, but
+the model's block run found no corner jump that gives the step it measured, and the top bench
+stops there. That fault was not traced further, and the sample stands on the pending list.
+The first run lost the same sample earlier, at its crossings, and refused ff_hot sample 3 for
+the co-simulation's 1.9 ps time reversal; both of those are mended.
 
 ## Curves
+
+`make plots` draws these curves (doc/plots.py) from the runs named above.
 
 ![Bus over the counting window](plot_bus.png)
 

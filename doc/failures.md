@@ -362,8 +362,8 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     that sample the block run's triangle bottomed out near 0.31 V, so the bus, 1.5 ns behind the
     triangle, was still falling through 0.35 V just after the edge, and the deck took that fall
     for the period's own. Fix: each crossing is looked for after the one before it, in
-    model_tri and model_ramp alike. The tt nominal block run gives the same 42 crossings as
-    before, and the sample's block run gives the right ones.
+    model_tri and model_ramp alike. Rerun by hand on the nominal tt run's block decks, both give
+    the same crossings as before (42 and 27), and the sample's model_tri gives the right ones.
 63. **A whole-circuit run failed on a message of the co-simulation.** ff_hot sample 3 finished
     its simulation, but its log held two lines "Error: time reversal (...) in Icarus Shim VPI!"
     (Icarus 1.2 and 1.9 ps ahead of ngspice after ngspice backed off a step), and the top bench
@@ -371,3 +371,10 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     bench accepts such a reversal up to 10 ps, a 5,000th of the clock, prints their number and
     the largest (cosim_reversals, cosim_reversal_max_ps), and still fails on a larger one, on
     one it can't read and on every other error.
+64. **A mismatch sample gives no model parameters (open).** With its crossings found (62), ss_cold
+    sample 1 stops in the model's corner-jump fit: no jump within 50 mV gives the step that its
+    block run measured. In that block run the triangle sits about 50 mV higher than in the
+    whole circuit at the count (its trough near 0.31 V, 8 to 10 us from the start), so the
+    fault is likely in how the block run settles the servo before reading, but this was not
+    traced. Not fixed: the sample stands on the pending list; its whole-circuit simulation
+    runs to its end.

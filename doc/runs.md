@@ -6,6 +6,73 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
+## Record and mismatch for the datasheet, 2026-12-25 (evening)
+
+Two runs side by side in one clean clone of commit 6e2d6c4, from 18:15 UTC: `make mismatch
+JOBS=3` (the top bench at each corner, nominal and four fixed-seed samples, to 19:30) and `make
+record JOBS=4` (every other bench of signoff/fujim.toml at its rows' corners and samples, and
+`signoff run signoff/fujim_core.toml`, to 19:21). The comparator core is extracted in the top
+bench, cmp_thr and cmp_tdec. signoff/fujim_core.toml: SIGNOFF PASS, area 16448 um2.
+
+| row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| va_err (%), nominal | 1.897 | 1.611 | 1.490 | 1.384 |
+| vx_err (mV), nominal | 2.095 | 3.189 | 2.215 | 2.348 |
+| VA error over every trip level the decisions allow (%) | 1.897 | 2.850 | 1.702 | 2.012 |
+| function | 1 | 1 | 1 | 1 |
+| idd (mA) | 1.208 | | | |
+| model_match (%) | 0.629 | 0.606 | 0.641 | 0.599 |
+| cmp_threshold, worst of 12 samples (mV) | 2.27 | 2.18 | 2.40 | 2.58 |
+| cmp_decision (ns) | 2.12 | 5.63 | 2.41 | 1.24 |
+| buf_ugb (MHz) | 80.5 | 83.6 | 54.0 | 46.6 |
+| buf_pm (deg) | 63.8 | 68.3 | 64.1 | 56.6 |
+| buf_follow (mV) | | 1.04 | | |
+| bus_switch_r (ohm) | 15.8 | 28.5 | 33.9 | 14.4 |
+| tri_ota_pm (deg) | 75.3 | 76.5 | 76.6 | 73.6 |
+| tri_servo_pm (deg) | 54.0 | 51.4 | 62.1 | 54.7 |
+| bias_pm (deg) | 71.9 | 73.8 | 71.2 | 67.3 |
+| bias_startup (us) | 2.01 | 3.01 | 3.46 | 1.56 |
+| bias_restart (us) | 0 | 0 | 0 | 0 |
+| model_4096, stretch (%) | 0.523 | | | |
+
+logic_bench 0 failures, logic_reset 0 unknown outputs, flow_setup 10.02 ns, flow_hold 0.226 ns,
+flow_route 0.
+
+Against the late-afternoon CI job, va_err at tt went from 1.673 to 1.897 %: the worst is now
+the self-test's, and the ramp's stays 1.673 %; the self-test's change was not traced. idd rose
+by 10 uA, the replica gr's. cmp_threshold's worst at each corner fell from between 4.06 and
+4.89 mV to between 2.18 and 2.58 mV; these are probably other draws of the same seeds, as
+cmp_thr's deck instantiates the bias generator, which gained two devices, ahead of the core
+(not checked device by device). model_4096 went from 0.509 to 0.523 % with the block runs'
+parameters.
+
+The mismatch samples (VA error %, VX error mV, function):
+
+| corner | sample 1 | sample 2 | sample 3 | sample 4 |
+|---|---|---|---|---|
+| tt | 1.646, 2.62, 1 | 2.277, 4.05, 1 | 1.952, 1.83, 1 | 1.685, 2.50, 1 |
+| ss_cold | failed | 2.219, 3.81, 1 | 1.646, 3.28, 1 | 1.632, 2.70, 1 |
+| ss_hot | 2.662, 2.48, 1 | 2.700, 2.31, 1 | 1.113, 2.71, 1 | 1.491, 2.22, 1 |
+| ff_hot | 1.880, 2.56, 1 | 1.741, 4.77, 1 | failed | 1.018, 2.66, 1 |
+
+ss_cold sample 1 failed in its block runs (design failure 62) and ff_hot sample 3 on the
+co-simulation's time reversal (design failure 63); both whole-circuit simulations had run to
+their end. After the two fixes, `make mismatch MISMATCH_CORNERS="ss_cold ff_hot" JOBS=5` in a
+clean clone of commit f534466, from 19:40 to 20:15 UTC: the nominal runs and every sample that
+had figures give them again to the printed digit. ff_hot sample 3 gives 2.583 %, 2.81 mV,
+function 1, with two time reversals of at most 1.89 ps. ss_cold sample 1 gets its crossings
+but fails further on: "block runs: no corner jump in [-0.05, 0.05] V gives the measured step"
+(design failure 64, open). The record of build/mismatch.csv, both runs together:
+
+| corner | sample 1 | sample 2 | sample 3 | sample 4 |
+|---|---|---|---|---|
+| tt | 1.646, 2.62, 1 | 2.277, 4.05, 1 | 1.952, 1.83, 1 | 1.685, 2.50, 1 |
+| ss_cold | failed | 2.219, 3.81, 1 | 1.646, 3.28, 1 | 1.632, 2.70, 1 |
+| ss_hot | 2.662, 2.48, 1 | 2.700, 2.31, 1 | 1.113, 2.71, 1 | 1.491, 2.22, 1 |
+| ff_hot | 1.880, 2.56, 1 | 1.741, 4.77, 1 | 2.583, 2.81, 1 | 1.018, 2.66, 1 |
+
+The datasheet's curves were drawn by `make plots` from the first clone's runs.
+
 ## Restart, the buffer's range and the core's script, 2026-12-25 (evening)
 
 Scratch runs on the circuit of the commit that moved CGS onto the replica gr (design failure
