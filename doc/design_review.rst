@@ -349,8 +349,10 @@ benches on the schematic).
        tt); the servo fault goes through the shorter tri_loop.
        The servo's fault runs outside CI (``make fault-servo``), the circuit fault in CI is
        aimed at bus_switch, and the configurations run side by side. make test took 4263 s in
-       the CI job of 2026-12-25, afternoon, with the machine shared, and 2528 s (42 minutes) in
-       the late-afternoon job on a machine running nothing else.
+       the CI job of 2026-12-25, afternoon, with the machine shared, 2528 s (42 minutes) in
+       the late-afternoon job on a machine running nothing else, and 1620 s (27 minutes, the
+       job 190 CPU-minutes) in the evening job with the logic benches, the flow and the
+       layout's own check in it.
      - The CI jobs' times in the run record.
    * - third review, minor 1
      - The budget asked for 10 pF taps, the ladder has 2 pF, and held no ladder mismatch term.

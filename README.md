@@ -46,10 +46,11 @@ other bench), both run on 2026-12-25 from 18:15 UTC on the same commit; the FUJI
 section "Record and mismatch for the datasheet", keeps them, and the CI job repeats each row.
 The whole circuit and the comparator benches simulate the drawn and extracted comparator core
 (layout/fujim_core.py, 176 x 93 um) with every other block on its schematic. Only a last line of
-SIGNOFF PASS is signed off: signoff/fujim_core.toml ended PASS in `make record`, and the CI job
-gives both configurations' verdicts. The stretch row model_4096 is printed and gates nothing;
-signoff/pending holds it and the one part not built (a self-test after a clock gap without a
-reset).
+SIGNOFF PASS is signed off: signoff/fujim.toml and signoff/fujim_core.toml both end SIGNOFF PASS
+in the CI job of 2026-12-25, evening, which gave every figure of the table again to the printed
+digit. The stretch row model_4096 is printed and gates nothing;
+signoff/pending holds it, the one part not built (a self-test after a clock gap without a
+reset) and the mismatch sample below that gives no figure.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -92,9 +93,9 @@ Yosys, OpenROAD-flow-scripts in FLOW_HOME, the sky130A kit under PDK_ROOT and `s
 this machine) and then prints the monitor's own result: the counts N1 and N2, VA and VX, Go or
 NoGo, and their errors against the bus's extremes, with each row's figure, limit and sign-off
 verdict. It exits 1 when a row is missed, when signoff fails or when the monitor did not do its
-job. The run's record is under build/signoff/fujim.sim.top/. `make test` took 42 minutes on the 8
-cores of this machine in the CI job of 2026-12-25, late afternoon (FUJIM run record), before the
-logic benches, the flow and the layout's own check joined it.
+job. The run's record is under build/signoff/fujim.sim.top/. `make test` took 27 minutes (1620 s) on
+the 8 cores of this machine in the CI job of 2026-12-25, evening (FUJIM run record), and the
+whole job used 190 CPU-minutes.
 
 Other targets, each run outside CI but for the first two:
 

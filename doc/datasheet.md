@@ -116,8 +116,9 @@ corner, and four mismatch samples a corner) and `make record` for every other be
 repeats each row. The whole-circuit runs and the comparator benches simulate the drawn comparator
 core as extracted (capacitances only) with every other block on its schematic. The model rows
 come from the real-number model with its parameters taken from block runs at the same corner.
-Only a last line of SIGNOFF PASS is signed off: the comparator core's configuration ended PASS
-in `make record`, and the CI job gives the verdict of both configurations.
+Only a last line of SIGNOFF PASS is signed off. Both sign-off configurations, the monitor's
+and the comparator core's, end SIGNOFF PASS in the CI job of 2026-12-25, evening, which gave
+every figure of the table below again to the printed digit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|

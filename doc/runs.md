@@ -6,6 +6,19 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
+## CI job, 2026-12-25 (evening)
+
+`.ci/run` on a clean clone of commit 7718990 beside the shared folder (an empty HOME, the
+environment cleared but for PATH, PDK_ROOT, PDK and FLOW_HOME, CI=true), from 20:18 to 20:45
+UTC, exit 0: `make test took 1620 s` (27 minutes); the whole job took 27 minutes 4 s and 190
+CPU-minutes (`time` around it: 188.7 minutes user, 1.2 system). pytest: 204 passed; the
+centroid check passed. `signoff run signoff/fujim.toml`: SIGNOFF PASS, lock 2 of 2, spec 23 of
+23 items in 1487 s (the stretch row model_4096 noted as missed, 0.523 %), faults 3 of 3 in
+111 s. `signoff run signoff/fujim_core.toml`: SIGNOFF PASS, lock, pex, lvs, drc, spec 2 of 2
+and faults 1 of 1, area 16448 um2. The top benches took 17 to 19 minutes a corner, against 36
+to 38 in the late-afternoon job; the cause was not traced. Every figure equals the record of
+the section below to the printed digit (its table holds them).
+
 ## Record and mismatch for the datasheet, 2026-12-25 (evening)
 
 Two runs side by side in one clean clone of commit 6e2d6c4, from 18:15 UTC: `make mismatch
