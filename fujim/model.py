@@ -192,13 +192,15 @@ def cosim_reversals(name, log):
 
 
 def check_log(name, log, returncode):
-    """Fails on any error in an ngspice log but the shim's time reversals within REVERSAL_MAX_S."""
-    cosim_reversals(name, log)
+    """Fails on any error in an ngspice log but the shim's time reversals within REVERSAL_MAX_S;
+    returns those reversals as cosim_reversals gives them."""
+    reversals = cosim_reversals(name, log)
     errors = [m.group(0).strip() for m in ERROR.finditer(REVERSAL.sub("", log))]
     if errors:
         raise ModelError("%s: ngspice: %s" % (name, "; ".join(errors[:3])))
     if returncode != 0:
         raise ModelError("%s: ngspice exited with %d" % (name, returncode))
+    return reversals
 
 
 def spice_environment(workdir):

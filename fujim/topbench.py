@@ -35,9 +35,8 @@ def run_top(header, netlist, folder):
                               stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, "top.log"), errors="replace") as fh:
         text = fh.read()
-    model.check_log("top", text, done.returncode)
+    count, largest = model.check_log("top", text, done.returncode)
     values = model.parse_values(text)
-    count, largest = model.cosim_reversals("top", text)
     values.update(cosim_reversals=count, cosim_reversal_max_ps=largest * 1e12)
     return values
 

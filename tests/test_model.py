@@ -74,7 +74,7 @@ DONE = "idd_ma = 1.4\nNote: Simulation executed from .control section\n"
 
 def test_the_shims_small_time_reversals_pass_and_are_counted():
     for log in (REVERSAL_019 + REVERSAL_012 + DONE, REVERSAL_012 + REVERSAL_019 + DONE):
-        model.check_log("top", log, 0)
+        assert model.check_log("top", log, 0) == model.cosim_reversals("top", log)
         count, largest = model.cosim_reversals("top", log)
         assert count == 2
         assert largest == pytest.approx(1.89e-12, abs=0.01e-12)
