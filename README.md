@@ -89,8 +89,8 @@ Yosys, OpenROAD-flow-scripts in FLOW_HOME, the sky130A kit under PDK_ROOT and `s
     make sim      # the whole circuit at tt (make sim CORNER=ss_cold for another corner)
     make test     # the Python and RTL tests, the layout's own check, then `signoff run` on each configuration
 
-`make sim` shows the sequencer's progress as the simulation runs (about 40 minutes a corner on
-this machine) and then prints the monitor's own result: the counts N1 and N2, VA and VX, Go or
+`make sim` shows the sequencer's progress as the simulation runs (the top bench took 17 to 19
+minutes a corner in the CI job of 2026-12-25, evening) and then prints the monitor's own result: the counts N1 and N2, VA and VX, Go or
 NoGo, and their errors against the bus's extremes, with each row's figure, limit and sign-off
 verdict. It exits 1 when a row is missed, when signoff fails or when the monitor did not do its
 job. The run's record is under build/signoff/fujim.sim.top/. `make test` took 27 minutes (1620 s) on
@@ -102,7 +102,7 @@ Other targets, each run outside CI but for the first two:
 | target | what it does |
 |---|---|
 | `make layout-check` | the comparator core's pairs: gate centroids and end dummies on build/gds/fujim_core.gds |
-| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd (build/flow, about 2 minutes) |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd (build/flow; 112 s in the evening CI job) |
 | `make mismatch` | the whole circuit over four fixed-seed mismatch samples at each corner; each sample's VA and VX errors to build/mismatch.csv |
 | `make record` | every other bench at its rows' corners and samples, and the core's configuration (build/record) |
 | `make plots` | the datasheet's curves (doc/plot_*.png) from the runs of `make record` and `make mismatch` |
