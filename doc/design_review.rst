@@ -7,7 +7,8 @@ comparator core was drawn. Each finding is listed below with its failing case, i
 what was done about it, and the test or run that covers it. R1 to R12 and the minor findings
 come from the review of the plan, C1 to C5 from the second review of the plan, F1 to F13 from
 the review of the first cut, and F14 to F23 with the third review's minor findings from the
-review of the closed corners and the drawn core. Figures of the runs named here are in the FUJIM run
+review of the closed corners and the drawn core; the last row is a fault found later at a
+crossing of the specification's ranges. Figures of the runs named here are in the FUJIM run
 record, and design failures met on the way are in FUJIM design failures. The figures quoted for
 F1 to F6 and F8 come from its section "Mismatch-hardened servo and sampling windows,
 2026-12-24 (night)" (tri_loop on the schematic; the top bench and the mismatch samples on the
@@ -391,3 +392,9 @@ benches on the schematic).
        finger-row function and the logic rows' table stay, since placing each row by hand was
        longer.
      - The XOR and fujim_core's sign-off in the run record.
+   * - crossing ss_hot_lowrc
+     - buf_pm 51.7 deg at 0.8 V in (ss, 125 C, passives low).
+     - minor
+     - None kept: three compensation changes reached 55 deg but broke va_err_tt or model_4096
+       (design failure 65); pending.
+     - buf_ac at the crossings (``make crossings``).

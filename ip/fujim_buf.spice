@@ -48,9 +48,9 @@ XMP6 out ib vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1280 nf=128 ad=371.2 as=371.
 * Miller compensation: Cc = 20 x 20 um MIM (0.8 pF): with gm1 = 0.55 mS the loop crosses
 * unity at 85 MHz at tt (buf_ac).
 * Nulling resistor res_high_po w = 2.85, l = 11 (about 1.4 kohm with its head), well above
-* 1/gm2: a left-half-plane zero near 140 MHz. ff_hot (res and cap both low) has the least
-* margin: l = 10 gave 56.8 deg there (55.6 deg at worst over 12 mismatch samples); l = 11
-* gives 57.9 deg (56.8 deg at worst over 12 samples)
+* 1/gm2: a left-half-plane zero near 140 MHz. Of the four corners ff_hot (res and cap low) has
+* the least margin, 56.6 deg at 0.8 V in; ss at 1.71 V with res and cap low, beyond the
+* corners, gives 51.7 deg (125 C) and 54.8 deg (-40 C) there, under the 55 deg asked (pending)
 XRZ x2 xz vss sky130_fd_pr__res_high_po w=2.85 l=11
 XCC xz out sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * estimated wire load

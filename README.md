@@ -47,10 +47,12 @@ section "Record and mismatch for the datasheet", keeps them, and the CI job repe
 The whole circuit and the comparator benches simulate the drawn and extracted comparator core
 (layout/fujim_core.py, 176 x 93 um) with every other block on its schematic. Only a last line of
 SIGNOFF PASS is signed off: signoff/fujim.toml and signoff/fujim_core.toml both end SIGNOFF PASS
-in the CI job of 2026-12-25, evening, which gave every figure of the table again to the printed
-digit. The stretch row model_4096 is printed and gates nothing;
+in the CI job of 2026-12-25, evening, which gave every figure of the table but the crossings'
+again to the printed digit. The stretch row model_4096 is printed and gates nothing;
 signoff/pending holds it, the one part not built (a self-test after a clock gap without a
-reset) and the mismatch sample below that gives no figure.
+reset), the mismatch sample below that gives no figure, and the buffer's phase margin at two
+crossings of the specification's ranges with the passives low (in the table below), which the CI job
+does not run.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -72,6 +74,7 @@ reset) and the mismatch sample below that gives no figure.
 | bias_restart: amplifiers' bias after a 20 µs clock gap | ≤ 3.2 µs | 0 µs | schematic | met |
 | logic_bench: failures of 202 checks / logic_reset: unknown outputs | 0 / 0 | 0 / 0 | RTL | met |
 | flow_setup / flow_hold / flow_route | ≥ 0 ns / ≥ 0 ns / 0 | 10.02 ns / 0.226 ns / 0 | OpenROAD flow, sky130hd | met |
+| buf_pm at the crossings ss_hot_lowrc and ss_cold_lowrc (ss, 1.71 V, 125 C and -40 C, passives low; `make crossings`, 2026-12-26) | ≥ 55° | 51.7° and 54.8° at 0.8 V in | schematic | missed, pending |
 | model_4096 (stretch, gates nothing) | ≤ 0.5 % | 0.523 % (tt) | model | missed |
 
 `make mismatch`, four fixed-seed samples of the whole circuit at each corner (run record, same

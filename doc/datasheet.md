@@ -150,6 +150,12 @@ Over every trip level that the runs' decisions allow, the VA error is at most 2.
 bias_restart runs Io itself was 76.9, 100.0 and 96.5 % low at the end of the 64-cycle wait at
 tt, ss_cold and ss_hot, and 4.2 % high at ff_hot (see Operation).
 
+At two crossings of the specification's ranges beyond these corners, ss at 1.71 V with the
+resistors and capacitors low, the buffer's phase margin misses its 55 deg at the top of the
+input range: 51.7 deg at 125 C and 54.8 deg at -40 C, both at 0.8 V in (buf_ac on the
+schematic, FUJIM run record, "The buffer at the crossings, 2026-12-26"). This stands on the
+pending list.
+
 The comparator core is 176.3 by 93.3 um (16448 um2 in its box).
 
 ### Over mismatch

@@ -378,3 +378,29 @@ named here come from schematic runs of the named bench (`signoff sim signoff/fuj
     fault is likely in how the block run settles the servo before reading, but this was not
     traced. Not fixed: the sample stands on the pending list; its whole-circuit simulation
     runs to its end.
+
+## The buffer at the crossings
+
+65. **Phase margin under 55 deg at ss with the passives low (open).** buf_ac through the
+    crossing configuration at ss_hot_lowrc (ss, 1.71 V, 125 C, res_high_po and cap_mim_m3_1
+    low) gives 57.7 / 55.3 / 54.5 / 53.5 / 51.7 deg at 0.2 / 0.35 / 0.5 / 0.65 / 0.8 V in, and
+    ss_cold_lowrc 54.8 deg at 0.8 V. The crossings had been run only with the earlier buf_ac,
+    which judged 0.5 V in without the comparators on atb. Cause: the compensation (0.8 pF, the
+    nulling resistor at l = 11) was sized at ff_hot, where the passives are low too; with slow
+    transistors at 125 C, gm2 and with it the output pole on the 10 pF bus fall, while the low
+    MIM capacitance keeps gm1/Cc, and so the crossing, high. Three attempts, each of which
+    reached 55 deg at both crossings, broke another row:
+    1. The resistor at l = 18: 57.8 deg, but the model's VA error over 4096 samples at tt rose
+       from 0.523 to 0.606 %, more than a tenth (its corner jumps at tt shrank).
+    2. Cc 0.88 pF (20 x 22 um) with l = 14: 58.8 and 61.7 deg, model_4096 0.551 %, but the
+       whole circuit's VA error at tt rose from 1.90 to 2.30 % against 2 %, and ss_hot's
+       mismatch sample 2 to 4.11 % against 3 %.
+    3. l = 16 and l = 17, run side by side: 56.5 and 57.2 deg at ss_hot_lowrc; l = 16 gave a VA
+       error at tt of 2.17 %, and l = 17 1.63 % with model_4096 at 0.582 %.
+    The VA error at tt is the ramp's, bounded over a phase step, and the bus's extremes are its
+    truth. After each 40 ns flyback the ramp's 1 kohm source and the buffer's 1 pF input round
+    the bus's trough: it stays 2.9 to 3.3 mV above the source's 0.23 V with each better-damped
+    buffer, and 0.7 mV above with the old compensation, whose undershoot there offsets part of
+    the rounding. The ramp's true VA falls from 0.2289 to 0.2275-0.2278 V while its counts stay
+    22 and 67, which costs about one count of the bound (0.6 %), the margin va_err_tt had.
+    Not fixed: the circuit stays as it was, and the two crossings stand on the pending list.

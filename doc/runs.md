@@ -6,6 +6,76 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
+## The buffer at the crossings, 2026-12-26
+
+buf_ac through crossings/fujim_crossings.toml (buffer, multiplexer, switch and bias on their
+schematics, the comparator core extracted on atb), one run folder a crossing, the crossings side
+by side. The buffer as it stands (commit e044135: Miller capacitor 0.8 pF, nulling resistor
+l = 11), `make crossings CROSSINGS="ss_cold_lowrc ss_hot_lowrc" CROSSING_BENCHES=buf_ac` in a
+clean clone from 08:12 UTC; these rows stay as the fault's record (design failure 65, open):
+
+| figure | ss_cold_lowrc | ss_hot_lowrc |
+|---|---|---|
+| phase margin at 0.2 / 0.35 / 0.5 / 0.65 / 0.8 V in (deg) | 59.8 / 58.9 / 58.4 / 57.6 / 54.8 | 57.7 / 55.3 / 54.5 / 53.5 / 51.7 |
+| buf_pm (deg, at least 55) | 54.8, missed | 51.7, missed |
+| buf_ugb (MHz) | 115.0 | 75.8 |
+| buf_follow (mV) | 1.24 | 0.85 |
+
+The three attempts at a fix, each in a clean clone with the buffer's XRZ and XCC lines changed
+(none is kept). Attempt 2, `make crossings CROSSING_BENCHES=buf_ac` from 08:07, and `make record
+JOBS=4` beside `make mismatch JOBS=3` from 08:05, both stopped at 09:05 once the top bench at tt
+had missed va_err_tt. Attempt 3, from 09:07: `signoff sim signoff/fujim.toml top --corner tt -j 1`
+and `model_sweep --corner tt`, and buf_ac at each corner and crossing, for l = 16 and l = 17 side
+by side; the top bench at tt on e044135 beside them gave its figures of the evening CI job again
+(va_err 1.897 %, vx_err 2.10 mV, idd 1.208 mA). Phase margin is the worst of 0.2 to 0.8 V in.
+The figures of e044135 at the four corners are those of the record of 2026-12-25 (evening);
+its other crossings', and attempt 1's, come from the scratch runs of the next section;
+attempt 2's at the corners from its stopped `make record`, whose buf_ac had ended.
+
+| figure | e044135 | 1: l = 18 | 2: 0.88 pF, l = 14 | 3: l = 16 | 3: l = 17 |
+|---|---|---|---|---|---|
+| buf_pm at ss_hot_lowrc / ss_cold_lowrc (deg) | 51.7 / 54.8 | 57.8 / 58.7 | 58.8 / 61.7 | 56.5 / 58.6 | 57.2 / 58.8 |
+| buf_pm at ff_hot_lowv / ff_cold_highrc / ff_hot_highrc (deg) | 55.4 / 73.3 / 68.5 | | 62.5 / 79.2 / 76.1 | 60.2 / 73.8 / 73.6 | 60.9 / 72.3 / 74.1 |
+| buf_pm at tt / ss_cold / ss_hot / ff_hot (deg) | 63.8 / 68.3 / 64.1 / 56.6 | 67.7 / / / 62.3 | 70.9 / 74.8 / 71.6 / 63.7 | 67.7 / 70.7 / 69.3 / 61.2 | 67.8 / 70.1 / 69.9 / 61.8 |
+| buf_ugb, worst of the corners and crossings (MHz) | 31.7 (ff_hot_highrc) | | 30.1 (ff_hot_highrc) | 33.2 (ff_hot_highrc) | 33.6 (ff_hot_highrc) |
+| model_4096 at tt (%, a tenth worse is 0.575) | 0.523 | 0.606 | 0.551 | 0.558 | 0.582 |
+| top at tt: va_err (%, at most 2) | 1.897 | not run | 2.297 | 2.174 | 1.626 |
+| top at tt: self-test's / ramp's bound (%) | 1.897 / 1.673 | | 1.366 / 2.297 | 1.461 / 2.174 | 1.393 / 1.626 |
+| top at tt: ramp's true VA (V), bus's trough (V) | 0.2289, 0.2307 | | 0.2275, 0.2333 | 0.2278, 0.2329 | 0.2276, 0.2332 |
+| top at tt: vx_err (mV) / idd (mA) | 2.10 / 1.208 | | 3.03 / 1.208 | 2.89 / 1.208 | 3.04 / 1.208 |
+
+buf_follow is the same in every attempt (1.24 and 0.85 mV at the two crossings). Attempt 2's
+stopped `make mismatch` had given va_err of 2.03 % (ss_cold), 2.24 % (ss_hot) and 1.00 %
+(ff_hot) in the nominal runs, each but ff_hot's the ramp's, and 4.11 % in ss_hot's sample 2
+against 3 %. The bus's trough is read from the top bench's record of atb over the ramp's
+counting window (a scratch script on fujim.rawfile); the ramp's source runs from 0.23 V.
+
+## Scratch runs of the buffer's compensation, 2026-12-26 (early morning)
+
+Scratch copies of commit e044135 with the buffer's XRZ and XCC lines changed, each run with
+`signoff sim` from the copy: buf_ac at the crossings named (a copy of the bench with its
+transient removed, the AC part as in the bench) and `signoff sim signoff/fujim.toml model_sweep
+--corner tt`. Their output folders were lost when the machine was shut down; the figures are
+those noted as each run ended. Phase margin is the worst of 0.2 to 0.8 V in.
+
+| change | ss_hot_lowrc (deg) | ss_cold_lowrc (deg) | model_4096 at tt (%) |
+|---|---|---|---|
+| none (0.8 pF, l = 11; ff_hot_lowv 55.4, ff_cold_highrc 73.3, ff_hot_highrc 68.5 deg, buf_ugb 31.7 MHz there) | 51.7 | 54.8 | 0.523 |
+| l = 13 | 53.8 | | |
+| l = 15 | 55.7 | | 0.530 |
+| l = 16 | 56.5 | | |
+| l = 18 (attempt 1; tt 67.7, ff_hot 62.3 deg) | 57.8 | 58.7 | 0.606 |
+| l = 19 | 58.2 | | |
+| l = 20 | | 57.1 | |
+| l = 24 | | 49.9 | |
+| 0.96 pF (20 x 24 um), l = 11 (tt 71.4 deg) | 59.0 | | 0.643 |
+| second stage at 1.25 x its current | 54.4 | | |
+| 0.88 pF (20 x 22 um), l = 14 (attempt 2) | 58.8 | 61.7 | 0.551 |
+
+With l = 18 the model's corner jumps at tt fell from 6.19 to 3.95 mV (peak) and from 8.89 to
+6.22 mV (trough), and its VA error over the sweep moved from -0.48 % to +0.01 % at mid-range
+and rose to +0.57 to 0.61 % at the sweep's edges.
+
 ## CI job, 2026-12-25 (evening)
 
 `.ci/run` on a clean clone of commit 7718990 beside the shared folder (an empty HOME, the
