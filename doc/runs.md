@@ -6,6 +6,19 @@ Figures of the top bench and of cmp_tdec and cmp_thr stand on the extracted comp
 its schematic; every other bench is schematic only. The CI job's own `signoff run` repeats every
 row on the landed commit.
 
+## CI job, 2026-12-26 (morning)
+
+`.ci/run` on a clean clone of commit 0f9b256 beside the shared folder (an empty HOME, the
+environment cleared but for PATH, PDK_ROOT, PDK and FLOW_HOME, CI=true), from 09:28 to 09:56
+UTC, exit 0: `make test took 1657 s`; the whole job took 27 minutes 50 s and 193 CPU-minutes
+(`time` around it: 192.2 minutes user, 1.3 system). pytest: 204 passed; the centroid check
+passed. `signoff run signoff/fujim.toml`: SIGNOFF PASS, lock 2 of 2, spec 23 of 23 items in
+1513 s (model_4096 noted as missed, 0.523 %), faults 3 of 3 in 120 s. `signoff run
+signoff/fujim_core.toml`: SIGNOFF PASS, lock, pex, lvs, drc, spec 2 of 2 and faults 1 of 1,
+area 16448 um2. Every row's figure equals the record of section "Record and mismatch for the
+datasheet, 2026-12-25 (evening)" to the printed digit; ip/ differs from that record's only in the
+buffer's comments.
+
 ## The buffer at the crossings, 2026-12-26
 
 buf_ac through crossings/fujim_crossings.toml (buffer, multiplexer, switch and bias on their
