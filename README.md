@@ -43,7 +43,7 @@ doc/ (datasheet, review table, design failures, run record, the curves and their
 Worst over the locked corners tt, ss_cold, ss_hot and ff_hot unless a corner is named, from
 `make mismatch` (the whole circuit, its nominal run at each corner) and `make record` (every
 other bench), both run on 2026-12-25 from 18:15 UTC on the same commit; the FUJIM run record,
-section "Record and mismatch for the datasheet", keeps them, and the CI job repeats each row.
+section "Record and mismatch for the datasheet", keeps them, and the CI job repeats each row but the crossings'.
 The whole circuit and the comparator benches simulate the drawn and extracted comparator core
 (layout/fujim_core.py, 176 x 93 um) with every other block on its schematic. Only a last line of
 SIGNOFF PASS is signed off: signoff/fujim.toml and signoff/fujim_core.toml both end SIGNOFF PASS
