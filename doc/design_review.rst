@@ -7,8 +7,8 @@ comparator core was drawn. Each finding is listed below with its failing case, i
 what was done about it, and the test or run that covers it. R1 to R12 and the minor findings
 come from the review of the plan, C1 to C5 from the second review of the plan, F1 to F13 from
 the review of the first cut, and F14 to F23 with the third review's minor findings from the
-review of the closed corners and the drawn core; the last row is a fault found later at a
-crossing of the specification's ranges. Figures of the runs named here are in the FUJIM run
+review of the closed corners and the drawn core; the last two rows are faults found later, at
+a crossing of the specification's ranges and in the datasheet's operating rules. Figures of the runs named here are in the FUJIM run
 record, and design failures met on the way are in FUJIM design failures. The figures quoted for
 F1 to F6 and F8 come from its section "Mismatch-hardened servo and sampling windows,
 2026-12-24 (night)" (tri_loop on the schematic; the top bench and the mismatch samples on the
@@ -317,8 +317,9 @@ benches on the schematic).
        nothing, so gc's swing while the clock is stopped no longer reaches the amplifiers'
        bias (design failure 59): it moves by at most 0.05 % through a 20 us gap and is back at
        once at every corner. Io itself stops with the clock and needs about 8 to 9 us after a
-       restart at the slow corners, so after a clock gap the datasheet asks for a reset and a
-       start no sooner than 20 us after the restart.
+       restart at the slow corners, and the triangle's midpoint can take longer: the datasheet
+       states that a self-test after a clock gap or a late clock start is not built, and that
+       with a reset and a start 20 us after the clocks start it failed at ss_cold.
      - bias_restart and its row at every corner; ``restart_selftest`` in the pending list.
    * - F21
      - The estimator read a count file cut inside its last number, and a window in mV.
@@ -398,3 +399,8 @@ benches on the schematic).
      - None kept: three compensation changes reached 55 deg but broke va_err_tt or model_4096
        (design failure 65); pending.
      - buf_ac at the crossings (``make crossings``).
+   * - datasheet: clocks, Go limits
+     - The clock-gap rule could fail at ss_cold; no Go-limit width.
+     - minor
+     - Operation: clocks run through power-up; no self-test after a gap built; limits 35 to 70.
+     - Not covered by a run.

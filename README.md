@@ -49,10 +49,10 @@ The whole circuit and the comparator benches simulate the drawn and extracted co
 SIGNOFF PASS is signed off: signoff/fujim.toml and signoff/fujim_core.toml both end SIGNOFF PASS
 in the CI job of 2026-12-25, evening, which gave every figure of the table but the crossings'
 again to the printed digit. The stretch row model_4096 is printed and gates nothing;
-signoff/pending holds it, the one part not built (a self-test after a clock gap without a
-reset), the mismatch sample below that gives no figure, and the buffer's phase margin at two
-crossings of the specification's ranges with the passives low (in the table below), which the CI job
-does not run.
+signoff/pending holds it, the one part not built (a self-test after a clock gap or a late clock
+start, which with a reset and a 20 µs wait failed at ss_cold), the mismatch sample below that
+gives no figure, and the buffer's phase margin at two crossings of the specification's ranges
+with the passives low (in the table below), which the CI job does not run.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|

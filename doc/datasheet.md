@@ -72,10 +72,12 @@ resistance and capacitance), ss_hot (1.71 V, 125 C, high) and ff_hot (1.89 V, 12
 
 ## Operation
 
-After the supply and vref are up, the bias settles within 3.5 us (row bias_startup). Release
-rst_n after that. The sequencer then holds `fast` and busy high for 200 cycles (10 us) while the
-triangle's midpoint servo acquires, and checks that tclk toggles. A start that arrives during
-this time is kept with its mode and runs when the settling time ends.
+clk and tclk must run while the supply and vref come up (the whole-circuit runs start them at
+the end of a 1 us supply ramp). After the supply and vref are up, with clk running, the bias
+settles within 3.5 us (row bias_startup). Release rst_n after that. The sequencer then holds
+`fast` and busy high for 200 cycles (10 us) while the triangle's midpoint servo acquires, and
+checks that tclk toggles. A start that arrives during this time is kept with its mode and runs
+when the settling time ends.
 
 A measurement selects its source, closes the bus switch and waits 64 cycles (3.2 us) for the
 bus to settle. It then registers hi and lo on 256 falling clk edges, which places the 256
@@ -84,18 +86,22 @@ n2 hold the counts, done rises and go shows the verdict. A measurement takes 320
 from start to done. The bus switch opens at done, and the counts hold until the next start,
 which begins a new measurement.
 
-For the self-test (mode 0), set the limits around the expected counts. The triangle is sized
-for VA = 0.25 V about VX = 0.5 V, which gives N1 and N2 of about 51. For example, counts of 50
-and 47 give VA = 0.2415 V and VX = 0.5028 V. The controller's ramp (mode 1) must be coherent
-with clk in the same way, with a period count prime to 256 in 256 samples (23 ramp periods in
-the whole-circuit bench, a ramp of 0.23 to 0.69 V), and must cross both edges of the window.
+For the self-test (mode 0), set the limits around the expected counts. The triangle is sized for
+VA = 0.25 V about VX = 0.5 V, which gives N1 and N2 of about 51. The whole-circuit runs use 35
+to 70 for both counts, which give Go at every corner and in every mismatch sample that gave
+figures. For example, counts of 50 and 47 give VA = 0.2415 V and VX = 0.5028 V. The controller's
+ramp (mode 1) must be coherent with clk in the same way, with a period count prime to 256 in 256
+samples (23 ramp periods in the whole-circuit bench, a ramp of 0.23 to 0.69 V), and must cross
+both edges of the window.
 
 If clk stops, the triangle's current Io (a switched-capacitor reference, f Csc vcm) stops with
 it. After a clock gap Io takes longer than the 64-cycle wait to return (it is still 77 to 100 %
-low at the end of the wait at tt, ss_cold and ss_hot). After any gap in clk, assert rst_n and
-start the next self-test no sooner than 20 us after the clock restarts: by 15 to 20 us Io is
-within 0.02 % of its value at every corner. The amplifiers' bias does not depend on the clock and stays within
-0.05 % through a 20 us gap (row bias_restart).
+low at the end of the wait at tt, ss_cold and ss_hot). Io is within 0.02 % of its value 15 to 20
+us after the clock restarts, but the triangle's midpoint can take longer. With clocks that start
+20 us after the supply, a reset and a self-test started 20 us after the clocks start fail at
+ss_cold. A self-test after a gap in clk is not built, and the whole circuit has not been run
+after one. The amplifiers' bias does not depend on the clock and stays within 0.05 % through a
+20 us gap (row bias_restart).
 
 ## Estimator
 
