@@ -8,8 +8,9 @@ what was done about it, and the test or run that covers it. R1 to R12 and the mi
 come from the review of the plan, C1 to C5 from the second review of the plan, F1 to F13 from
 the review of the first cut, and F14 to F23 with the third review's minor findings from the
 review of the closed corners and the drawn core; the last two rows are faults found later, at
-a crossing of the specification's ranges and in the datasheet's operating rules. Figures of the runs named here are in the FUJIM run
-record, and design failures met on the way are in FUJIM design failures. The figures quoted for
+a crossing of the specification's ranges and in the datasheet's operating rules. Figures of the
+runs named here are in the FUJIM run record, and design failures met on the way are in FUJIM
+design failures. The figures quoted for
 F1 to F6 and F8 come from its section "Mismatch-hardened servo and sampling windows,
 2026-12-24 (night)" (tri_loop on the schematic; the top bench and the mismatch samples on the
 extracted comparator core, every other block on its schematic), whose rows the CI job of
@@ -319,7 +320,8 @@ benches on the schematic).
        once at every corner. Io itself stops with the clock and needs about 8 to 9 us after a
        restart at the slow corners, and the triangle's midpoint can take longer: the datasheet
        states that a self-test after a clock gap or a late clock start is not built, and that
-       with a reset and a start 20 us after the clocks start it failed at ss_cold.
+       with a reset and a start 20 us after the clocks start it failed at ss_cold (runs
+       reported against the datasheet, not repeated here).
      - bias_restart and its row at every corner; ``restart_selftest`` in the pending list.
    * - F21
      - The estimator read a count file cut inside its last number, and a window in mV.

@@ -43,16 +43,17 @@ doc/ (datasheet, review table, design failures, run record, the curves and their
 Worst over the locked corners tt, ss_cold, ss_hot and ff_hot unless a corner is named, from
 `make mismatch` (the whole circuit, its nominal run at each corner) and `make record` (every
 other bench), both run on 2026-12-25 from 18:15 UTC on the same commit; the FUJIM run record,
-section "Record and mismatch for the datasheet", keeps them, and the CI job repeats each row but the crossings'.
-The whole circuit and the comparator benches simulate the drawn and extracted comparator core
-(layout/fujim_core.py, 176 x 93 um) with every other block on its schematic. Only a last line of
-SIGNOFF PASS is signed off: signoff/fujim.toml and signoff/fujim_core.toml both end SIGNOFF PASS
-in the CI job of 2026-12-25, evening, which gave every figure of the table but the crossings'
-again to the printed digit. The stretch row model_4096 is printed and gates nothing;
-signoff/pending holds it, the one part not built (a self-test after a clock gap or a late clock
-start, which with a reset and a 20 µs wait failed at ss_cold), the mismatch sample below that
-gives no figure, and the buffer's phase margin at two crossings of the specification's ranges
-with the passives low (in the table below), which the CI job does not run.
+section "Record and mismatch for the datasheet", keeps them, and the CI job repeats each row but
+the crossings'. The whole circuit and the comparator benches simulate the drawn and extracted
+comparator core (layout/fujim_core.py, 176 x 93 um) with every other block on its schematic.
+Only a last line of SIGNOFF PASS is signed off: signoff/fujim.toml and signoff/fujim_core.toml
+both end SIGNOFF PASS in the CI job of 2026-12-25, evening, which gave every figure of the table
+but the crossings' again to the printed digit. The stretch row model_4096 is printed and gates
+nothing; signoff/pending holds it, the one part not built (a self-test after a clock gap or a
+late clock start, which with a reset and a 20 µs wait failed at ss_cold in whole-circuit runs
+reported against the datasheet and not repeated here), the mismatch sample below that gives no
+figure, and the buffer's phase margin at two crossings of the specification's ranges with the
+passives low (in the table below), which the CI job does not run.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
